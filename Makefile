@@ -10,11 +10,12 @@
 # makes the Python environment (.venv with numpy, scipy, matplotlib, pytest).
 
 PY      := .venv/bin/python
+JOBS    := $(shell nproc)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 # the whole-filter and block benches run at tt by the main job, in this order
 TT_BENCHES := model_ideal alias clkgen tgate_ron settle ota_gain loop idd startup tone_ideal tone psrr
 
-.PHONY: all main design gmid test venv clean
+.PHONY: all main design design-build gmid test venv clean
 
 all: main
 
@@ -29,14 +30,27 @@ design: venv
 gmid: venv
 	$(PY) -m design.gmid --corner tt --out design/gmid
 
+# The main job: the tt benches side by side, one job a core (each bench may run a few ngspice decks of its own),
+# then every bench's table in the order above and the wall time.
 main: design
-	@for b in $(TT_BENCHES); do \
-	  echo "== $$b (tt, schematic)"; \
-	  signoff sim signoff/bpf260.toml $$b --corner tt || exit 1; \
-	  cat build/signoff/bpf260.sim.$$b/spec/table.md; \
-	done
+	@mkdir -p build/main; start=$$(date +%s); \
+	$(MAKE) --no-print-directory -k -j$(JOBS) $(addprefix tt-,$(TT_BENCHES)); status=$$?; \
+	for b in $(TT_BENCHES); do \
+	  echo "== $$b (tt, schematic)"; cat build/signoff/bpf260.sim.$$b/spec/table.md 2>/dev/null || echo "(no table)"; \
+	done; \
+	echo "main job: $(words $(TT_BENCHES)) benches at tt on $(JOBS) cores, wall time $$(( $$(date +%s) - start )) s"; \
+	exit $$status
 
-test: venv
+tt-%:
+	@echo "   $* (tt) started"; \
+	signoff sim signoff/bpf260.toml $* --corner tt > build/main/$*.log 2>&1 \
+	  && echo "   $* (tt) done" || { echo "   $* (tt) FAILED:"; tail -5 build/main/$*.log; exit 1; }
+
+# The design script's generated files, rebuilt apart from the committed ones ([[rebuilt]] compares them)
+design-build: venv
+	$(PY) -m design.ladder --out build/design > build/design.log
+
+test: venv design-build
 	$(PY) -m pytest -q
 	@for c in $(CONFIGS); do \
 	  echo "== signoff run $$c"; \

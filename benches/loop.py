@@ -1,12 +1,12 @@
 """loop bench (rows pm_deg and cm_pm_deg; the design review, R13): the differential and common-mode loop phase
 margins of each of the six integrator positions, with its own bias copy, its integ cell (OTA, CMFB, switches, Ci,
-Cs) and its place's ladder load (benches/positions.py, narrow range), in both phases: the one in which it settles
+Cs) and its place's ladder load (benches/positions.py), in both ranges (design review D6) and both phases: the one in which it settles
 (Cs on the summing node, the next stages' Cs on the output) and the one in which it holds (feedback factor near 1,
 light load).
 
 The operating point comes from a settled clocked transient, and the loops are then measured with the switches
 frozen in each phase:
-1. Transient (two decks of three positions side by side, each with the bias cell): the clkgen cell clocks every
+1. Transient (a deck of three positions for each half and range, four side by side, each with the bias cell): the clkgen cell clocks every
    switch from a 4.000 MHz source (50 Ohm, 1 ns edges, rising 10 ns after each k T); rst high for RESET periods,
    then PERIODS more. Each Cs samples vcm (the partners' outputs at rest). Every node has 1 TOhm to ground
    (rshunt) so that the start-up operating point converges with the switches off; it draws 1 pA. At the end of
@@ -27,8 +27,9 @@ frozen in each phase:
    (integ_probe), held by 0 V sources in normal operation; if the netlist does not hold that form, the run fails.
    Phase margin = 180 deg + phase of T at its first 0 dB crossing.
 
-Prints pm_deg and cm_pm_deg (worst of six positions and both phases, measure.worst), each position's and phase's
-figure (pm_iK_settle_deg, pm_iK_hold_deg, cm_pm_iK_..., ugf_iK_..._mhz) and, as comments, which gave the worst.
+Prints pm_deg and cm_pm_deg (worst of six positions, both phases and both ranges, measure.worst), each position's,
+phase's and range's figure (pm_iK_settle_deg, pm_iK_hold_deg, ..._wide_deg for the wide range, cm_pm_iK_...,
+ugf_iK_..._mhz) and, as comments, which gave the worst.
 Any failed run, measurement or check exits non-zero.
 """
 
@@ -54,6 +55,15 @@ R_DC = 1e7           # bench-only DC paths (frozen phases)
 PHASES = ("p1", "p2")
 CAPTURE = {"p1": 120e-9, "p2": 245e-9}   # within a period (clock rises at 10 ns): 10 ns before each phase ends
 CLOCK_NETS = ("p1", "p1b", "p1e", "p1eb", "p2", "p2b", "p2e", "p2eb")
+RANGES = (0, 1)      # both ranges' ladder loads (design review D6): the wide range's doubled couplings and
+                     # terminations load the outputs more in one phase and less in the other
+RANGE_NAMES = {0: "narrow", 1: "wide"}
+CASES = tuple((g, bw) for bw in RANGES for g in range(len(GROUPS)))   # one transient deck each
+
+
+def tag(bw):
+    """Figure-name suffix of a range: none for narrow, _wide for wide."""
+    return "" if bw == 0 else "_wide"
 
 
 # ---- netlist helpers ---------------------------------------------------------------------------------------
@@ -80,12 +90,12 @@ def integ_probe(text):
 
 # ---- the circuit -------------------------------------------------------------------------------------------
 
-def circuit(text, group, clocks, dc=None):
+def circuit(text, group, clocks, dc=None, bw=0):
     """Bias, the integ_probe positions of group with their loads, probes and bench DC paths.
 
     clocks: "clocked" (the clkgen cell, rst high for RESET periods) or "p1"/"p2" (static levels of that phase,
     rst low). dc: {(k, name): volts} for the DC-path sources (ci_p, ci_n, ck); None (the clocked
-    transient) leaves the paths out.
+    transient) leaves the paths out. bw: the range whose ladder loads the positions carry (0 narrow, 1 wide).
     """
     lines = ["vsup vdd 0 {vdd}", "iiref vdd iref 10u", "rir vdd iref 10meg", "cir vdd iref 1p"]
     same = {p: p for p in ("clk", "rst", "rs", "rsb", "iref", "vcn", "vcp", "vcm", "vdd") + CLOCK_NETS}
@@ -109,7 +119,7 @@ def circuit(text, group, clocks, dc=None):
     lines.append(instance(text, "xbias", "bias", bias))
 
     for k in group:
-        ld = positions.loads(k)
+        ld = positions.loads(k, bw)
         d = ld["settle_phase"]
         s = positions.OTHER[d]
         nodes = dict(same, xp="vcm", xn="vcm", sp=f"s{k}p", sn=f"s{k}n", outp=f"o{k}p", outn=f"o{k}n",
@@ -140,10 +150,10 @@ def circuit(text, group, clocks, dc=None):
 STATE = ("o{k}p", "o{k}n", "s{k}p", "s{k}n", "c{k}")
 
 
-def tran_deck(text, header, netlist, group):
+def tran_deck(text, header, netlist, group, bw=0):
     stop = (RESET + PERIODS) * T
-    lines = [f"* loop: integrator positions {group}, clocked from reset until settled", f".include {header}",
-             f".include {netlist}", integ_probe(text), *circuit(text, group, "clocked")]
+    lines = [f"* loop: integrator positions {group}, {RANGE_NAMES[bw]} range loads, clocked from reset until settled",
+             f".include {header}", f".include {netlist}", integ_probe(text), *circuit(text, group, "clocked", bw=bw)]
     nodes = [n.format(k=k) for k in group for n in STATE]
     lines += [".save " + " ".join(f"v({n})" for n in nodes) + " v(p1e) v(p2e)",
               ".options rshunt=1e12 reltol=1e-4 vntol=1e-7 abstol=1e-13",
@@ -207,11 +217,11 @@ def dc_paths(state, group):
     return dc
 
 
-def ac_deck(text, header, netlist, group, ph, state, control):
+def ac_deck(text, header, netlist, group, ph, state, control, bw=0):
     """The frozen circuit of group in phase ph, its operating point at the transient's state (state: the group's
     frozen_state), then `control` lines."""
-    lines = [f"* loop: integrator positions {group} frozen in {ph}", f".include {header}", f".include {netlist}",
-             integ_probe(text), *circuit(text, group, ph, dc_paths(state[ph], group))]
+    lines = [f"* loop: integrator positions {group} frozen in {ph}, {RANGE_NAMES[bw]} range loads", f".include {header}",
+             f".include {netlist}", integ_probe(text), *circuit(text, group, ph, dc_paths(state[ph], group), bw=bw)]
     lines.append(".nodeset " + " ".join(f"v({n})={x:.6f}" for n, x in sorted(state[ph].items())))
     lines += [".options reltol=1e-5 vntol=1e-8 abstol=1e-14", ".control", "set num_threads=1", "option numdgt=10",
               "op"]
@@ -277,15 +287,15 @@ def loop_control(k, ph, f_start=1e3, gain=False):
 
 
 def settled_states(work, text, header, netlist, vdd):
-    """Run the clocked transients (one deck a group, side by side); return each group's frozen state."""
+    """Run the clocked transients (one deck a group and range, side by side); return {(g, bw): frozen state}."""
     if sorted(k for group in GROUPS for k in group) != list(positions.POSITIONS):
         raise RunError(f"the decks' groups {GROUPS} do not hold every position once")
     decks = []
-    for g, group in enumerate(GROUPS):
-        deck = work / f"loop_tran_{g + 1}.sp"
-        deck.write_text(tran_deck(text, header, netlist, group))
+    for g, bw in CASES:
+        deck = work / f"loop_tran_{g + 1}{tag(bw)}.sp"
+        deck.write_text(tran_deck(text, header, netlist, GROUPS[g], bw))
         decks.append(deck)
-    return [frozen_state(log, vdd, group) for log, group in zip(ngspice_all(decks), GROUPS)]
+    return {case: frozen_state(log, vdd, GROUPS[case[0]]) for log, case in zip(ngspice_all(decks), CASES)}
 
 
 def signoff_files():
@@ -302,28 +312,28 @@ def main():
     work = folder()
     header, netlist, text, vdd = signoff_files()
     states = settled_states(work, text, header, netlist, vdd)
-    runs = [(g, ph) for g in range(len(GROUPS)) for ph in PHASES]
+    runs = [(g, bw, ph) for g, bw in CASES for ph in PHASES]
     decks = []
-    for g, ph in runs:
+    for g, bw, ph in runs:
         control = [line for k in GROUPS[g] for line in loop_control(k, ph)]
-        deck = work / f"loop_ac_{g + 1}_{ph}.sp"
-        deck.write_text(ac_deck(text, header, netlist, GROUPS[g], ph, states[g], control))
+        deck = work / f"loop_ac_{g + 1}{tag(bw)}_{ph}.sp"
+        deck.write_text(ac_deck(text, header, netlist, GROUPS[g], ph, states[(g, bw)], control, bw))
         decks.append(deck)
     logs = ngspice_all(decks)
     pm, cm, ugf, cm_ugf = {}, {}, {}, {}
-    for (g, ph), log in zip(runs, logs):
-        err = check_op(log, ph, states[g])
-        print(f"# positions {GROUPS[g]}, {ph}: frozen operating point within {err * 1e3:.3f} mV of the "
-              "transient's state")
+    for (g, bw, ph), log in zip(runs, logs):
+        err = check_op(log, ph, states[(g, bw)])
+        print(f"# positions {GROUPS[g]}, {RANGE_NAMES[bw]}, {ph}: frozen operating point within {err * 1e3:.3f} mV "
+              "of the transient's state")
         for k in GROUPS[g]:
-            role = "settle" if positions.loads(k)["settle_phase"] == ph else "hold"
+            role = "settle" if positions.loads(k, bw)["settle_phase"] == ph else "hold"
             t = f"i{k}_{ph}"
             v = read_values(log, [f"pm_{t}", f"cm_pm_{t}", f"ugf_{t}", f"cm_ugf_{t}"])
-            key = f"i{k}_{role}"
+            key = f"i{k}_{role}{tag(bw)}"
             pm[key], cm[key] = v[f"pm_{t}"], v[f"cm_pm_{t}"]
             ugf[key], cm_ugf[key] = v[f"ugf_{t}"], v[f"cm_ugf_{t}"]
-    if len(pm) != 2 * len(positions.POSITIONS):
-        raise RunError(f"measured {sorted(pm)}: not every position in both phases")
+    if len(pm) != 2 * len(positions.POSITIONS) * len(RANGES):
+        raise RunError(f"measured {sorted(pm)}: not every position in both phases and both ranges")
     pm_name, pm_worst = measure.worst(pm, "min")
     cm_name, cm_worst = measure.worst(cm, "min")
     print(f"pm_deg = {pm_worst:.3f}")
@@ -334,8 +344,10 @@ def main():
     for key in sorted(cm):
         print(f"cm_pm_{key}_deg = {cm[key]:.3f}")
         print(f"cm_ugf_{key}_mhz = {cm_ugf[key] / 1e6:.3f}")
-    print(f"# pm_deg worst: {pm_name} (I{pm_name[1]} in its {pm_name.split('_')[1]} phase)")
-    print(f"# cm_pm_deg worst: {cm_name} (I{cm_name[1]} in its {cm_name.split('_')[1]} phase)")
+    for label, name in (("pm_deg", pm_name), ("cm_pm_deg", cm_name)):
+        words = name.split("_")
+        print(f"# {label} worst: {name} (I{name[1]} in its {words[1]} phase, "
+              f"{'wide' if name.endswith('_wide') else 'narrow'} range)")
 
 
 if __name__ == "__main__":

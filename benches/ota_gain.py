@@ -1,6 +1,6 @@
 """ota_gain bench (row ota_gain_db; the design review, R9): the differential DC gain of the OTA at each of the six
 integrator positions, with its own bias copy (vbnK, vbpK, vbcmK of the bias cell), its integ cell and its place's
-ladder load (benches/positions.py, narrow range), at the operating point of its settling phase.
+ladder load (benches/positions.py) in each range (design review D6), at the operating point of its settling phase.
 
 The circuit and the operating point are the loop bench's (benches/loop.py): a clocked transient from reset until
 settled, then the switches frozen in each phase with bench-only DC paths that hold the transient's state (checked
@@ -9,8 +9,8 @@ with its OTA's inputs (the loop bench's break), and the gain is |v(outp) - v(out
 OTA's own pins at 1 Hz, far below the output pole (about 10 kHz): the DC gain with the OTA loaded as in the filter.
 The DC paths copy the outputs through controlled sources and draw no current from them.
 
-Prints gain_db (the worst, smallest, of the six: measure.worst), gain_iK_db for each position, and as a comment
-which position gave the worst. Any failed run, measurement or check exits non-zero.
+Prints gain_db (the worst, smallest, of the six positions in both ranges: measure.worst), gain_iK_db for each
+position (gain_iK_wide_db in the wide range), and as a comment which position and range gave the worst. Any failed run, measurement or check exits non-zero.
 """
 
 from run import folder, ngspice_all
@@ -34,31 +34,32 @@ def main():
     work = folder()
     header, netlist, text, vdd = loop.signoff_files()
     states = loop.settled_states(work, text, header, netlist, vdd)
-    runs = [(g, ph, [k for k in group if positions.loads(k)["settle_phase"] == ph])
-            for g, group in enumerate(loop.GROUPS) for ph in loop.PHASES]
-    runs = [run for run in runs if run[2]]
+    runs = [(g, bw, ph, [k for k in loop.GROUPS[g] if positions.loads(k, bw)["settle_phase"] == ph])
+            for g, bw in loop.CASES for ph in loop.PHASES]
+    runs = [run for run in runs if run[3]]
     decks = []
-    for g, ph, ks in runs:
+    for g, bw, ph, ks in runs:
         control = [line for k in ks for line in gain_control(k)]
-        deck = work / f"ota_gain_{g + 1}_{ph}.sp"
-        deck.write_text(loop.ac_deck(text, header, netlist, loop.GROUPS[g], ph, states[g], control))
+        deck = work / f"ota_gain_{g + 1}{loop.tag(bw)}_{ph}.sp"
+        deck.write_text(loop.ac_deck(text, header, netlist, loop.GROUPS[g], ph, states[(g, bw)], control, bw))
         decks.append(deck)
     logs = ngspice_all(decks)
     gains = {}
-    for (g, ph, ks), log in zip(runs, logs):
-        err = loop.check_op(log, ph, states[g])
-        print(f"# positions {loop.GROUPS[g]}, {ph}: frozen operating point within {err * 1e3:.3f} mV of the "
-              "transient's state")
+    for (g, bw, ph, ks), log in zip(runs, logs):
+        err = loop.check_op(log, ph, states[(g, bw)])
+        print(f"# positions {loop.GROUPS[g]}, {loop.RANGE_NAMES[bw]}, {ph}: frozen operating point within "
+              f"{err * 1e3:.3f} mV of the transient's state")
         v = loop.read_values(log, [f"gain_i{k}" for k in ks])
         for k in ks:
-            gains[f"gain_i{k}_db"] = v[f"gain_i{k}"]
-    if sorted(gains) != sorted(f"gain_i{k}_db" for k in positions.POSITIONS):
+            gains[f"gain_i{k}{loop.tag(bw)}_db"] = v[f"gain_i{k}"]
+    want = sorted(f"gain_i{k}{loop.tag(bw)}_db" for k in positions.POSITIONS for bw in loop.RANGES)
+    if sorted(gains) != want:
         raise loop.RunError(f"positions measured: {sorted(gains)}")
     name, worst = measure.worst(gains, "min")
     print(f"gain_db = {worst:.3f}")
     for key in sorted(gains):
         print(f"{key} = {gains[key]:.3f}")
-    print(f"# worst position: I{name[6]}")
+    print(f"# worst position: I{name[6]}, {'wide' if '_wide' in name else 'narrow'} range")
 
 
 if __name__ == "__main__":

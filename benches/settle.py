@@ -1,8 +1,9 @@
 """settle bench (row settle_ns; the design review, R8, R9 and R13): each of the six integrator positions settles a
 0.5 V differential output step to 0.1 % with its own bias copy, its real switches, the real clock generator and its
-place's ladder load in each phase (benches/positions.py, narrow range; I6 with the tone detector's 1 pF).
+place's ladder load in each phase (benches/positions.py; I6 with the tone detector's 1 pF), in both ranges (design
+review D6), with steps about vcm and steps that end at the swing's edge, vcm +-0.45 V a side (design review D7).
 
-One transient a corner, of the cells as the sign-off netlist gives them (clkgen, bias, six integ cells):
+One transient a corner and range (two side by side, the narrow and the wide range's loads), of the cells as the sign-off netlist gives them (clkgen, bias, six integ cells):
 - clk: 4.000 MHz from a 50 Ohm source, 1 ns edges, rising 10 ns after each k T; the clkgen cell makes the phases
   for all six integrators, its lines loaded by their switches, the load switches below and an estimated 0.3 pF of
   wire each. iref: 10 uA into the pin, 10 MOhm and 1 pF beside the source. rst: high for the first period.
@@ -21,17 +22,21 @@ One transient a corner, of the cells as the sign-off netlist gives them (clkgen,
   recovery after the release would take most of the run; how the filter comes out of reset is the startup
   bench's. Even so vcm and the common modes creep by a few mV over the run (printed), so the steps are measured
   late and checked for steadiness.
-- the step: after 1 idle period, the differential source is +V/2, then -V, +V, -V, ... for successive samples,
-  V = 0.5 V x Ci/Cs = 1.233 V, so the output steps by +-0.5 V differential each settling phase between about
-  +-0.25 V: both signs, about vcm. Of 28 full steps the last 8 are measured (four of each sign); the mean of the
-  last four may differ from that of the four before by 3 % at most, or the run fails as not steady.
+- the steps: after 1 idle period, each sample moves the differential output from one level of LEVELS to the next
+  (sample = level step x Ci/Cs; a 0.5 V step takes 1.233 V): first 28 steps of +-0.5 V between +-0.25 V about
+  vcm, then between +0.4 and +0.9 V (the top edge, vcm +0.45 V a side), then between -0.4 and -0.9 V (the bottom
+  edge). Measured (MEASURED): the last eight about vcm, four of each sign, and the last four at each edge (two
+  steps out to the edge, two back). Each group must be steady: its last two steps to the same level end within
+  LEVEL_DRIFT of each other, and every measured step ends within LEVEL_TOL of its nominal level, or the run fails.
 settle time of one step: from the rise of the position's early settling phase (p1e or p2e) through vdd/2 until
 v(outp) - v(outn) stays within 0.1 % of the step of its final value, the final value being the output at the end
 of the phase: where the early phase starts to fall (its falling crossing of 90 % of vdd), before the opening switch
 injects charge (measure.settling_time, the step from the last sample before the rise).
 
-Prints settle_ns (the worst of the six, measure.worst), settle_iK_ns (each position's worst of its eight steps),
-step_v (the smallest |differential step| measured) and step_max_v; any failed run or measurement exits non-zero.
+Prints settle_ns (the worst of the six positions in both ranges, measure.worst), settle_iK_ns (each position's
+worst of its measured steps, narrow range; settle_iK_wide_ns wide), the worst of each step group (centre, top,
+bottom) as comments, step_v (the smallest |differential step| measured) and step_max_v; any failed run or
+measurement exits non-zero.
 """
 
 import math
@@ -41,7 +46,7 @@ from pathlib import Path
 
 import numpy as np
 
-from run import ROOT, RunError, folder, ngspice
+from run import ROOT, RunError, folder, ngspice_all
 from netlist import UNIT_TT, instance as _instance, mim as _mim, position_loads  # noqa: F401 (tests)
 import positions
 from model import measure
@@ -49,9 +54,17 @@ from model import measure
 T = 250e-9
 RESET = 1             # period with rst high
 IDLE = 1              # period after the release with no input step
-STEPS = 28            # full steps after the half step, alternating -, +, ...
-MEASURED = range(STEPS - 7, STEPS + 1)   # the last eight, four of each sign (the figure is their worst)
-DRIFT = 0.03          # the last four may differ from the four before them by 3 % at most (steady state)
+EDGE = 0.9            # differential output at the swing's edge: vcm +-0.45 V a side
+# differential output level (V) after each dump: 28 steps about vcm, then out to the top edge and back four
+# times, then to the bottom edge and back four times; the steps into 0.4 V and -0.4 V from 0.25 and -0.1 V are
+# approaches, not measured
+LEVELS = ([0.25 * (-1) ** n for n in range(28)] + [0.25, 0.4] + [EDGE, 0.4] * 4 +
+          [-0.1, -0.4] + [-EDGE, -0.4] * 4)
+STEPS = len(LEVELS) - 1
+MEASURED = {"centre": range(20, 28), "top": range(34, 38), "bottom": range(44, 48)}
+LEVEL_DRIFT = 1e-3    # V: the last two steps of a group to the same level end this close (steady state)
+LEVEL_TOL = 0.05      # V: every measured step ends this close to its nominal level
+RANGES = {0: "", 1: "_wide"}   # bw and the figure-name suffix
 RSRC = 1e3            # the bench source's resistance a side
 CI_UNITS, CS_UNITS = 37, 15
 STEP_V = 0.5
@@ -65,10 +78,11 @@ def _pwl(points):
 
 
 def step_level(n):
-    """Differential sample (V) for dump n: 0 before, +V/2 at n = 0, then -V, +V, ..."""
-    if n < 0:
+    """Differential sample (V) for dump n: the output's step from LEVELS[n - 1] (0 before the first) to LEVELS[n],
+    times Ci/Cs; 0 before the first dump and after the last."""
+    if n < 0 or n > STEPS:
         return 0.0
-    return VX / 2 if n == 0 else VX * (-1) ** n
+    return (LEVELS[n] - (LEVELS[n - 1] if n else 0.0)) * CI_UNITS / CS_UNITS
 
 
 def settle_start(k_phase, j):
@@ -76,13 +90,14 @@ def settle_start(k_phase, j):
     return 10e-9 + j * T + (0 if k_phase == "p1" else T / 2)
 
 
-def deck(netlist, header, data_file, vcm_ic):
-    """The transient deck; vcm_ic is vcm's value while the operating point is solved (None: left free)."""
+def deck(netlist, header, data_file, vcm_ic, bw=0):
+    """The transient deck; vcm_ic is vcm's value while the operating point is solved (None: left free); bw: the
+    range whose ladder loads the positions carry."""
     text = Path(netlist).read_text()
     # the integ level comes with the sign-off netlist when the bench's cell is the top; else from cells/
     parents = [] if re.search(r"(?im)^\.subckt\s+integ\s", text) else [ROOT / "cells/integ.spice"]
     text += "".join(p.read_text() for p in parents)
-    lines = ["* settle: six integrator positions, a 0.5 V differential step each settling phase",
+    lines = [f"* settle: six integrator positions, a 0.5 V differential step each settling phase, {'wide' if bw else 'narrow'} range loads",
              f".include {header}", f".include {netlist}", *(f".include {p}" for p in parents),
              "vsup vdd 0 {vdd}",
              f"vclkraw clkraw 0 pulse(0 1 10n {TEDGE:.1e} {TEDGE:.1e} {T / 2 - TEDGE:.4e} {T:.4e})",
@@ -99,7 +114,7 @@ def deck(netlist, header, data_file, vcm_ic):
     lines += [f"cw{n} {n} 0 0.3p  ; estimated wire load" for n in ("p1", "p1b", "p1e", "p1eb", "p2", "p2b", "p2e", "p2eb")]
 
     for k in positions.POSITIONS:
-        ld = positions.loads(k)
+        ld = positions.loads(k, bw)
         d = ld["settle_phase"]
         s = positions.OTHER[d]
         nodes = dict(same, xp=f"x{k}p", xn=f"x{k}n", sp=f"s{k}p", sn=f"s{k}n", outp=f"o{k}p", outn=f"o{k}n",
@@ -160,7 +175,46 @@ def dump(t, vd, rises, falls, d, n):
     step = v_end - float(vs[ts < t_rise][-1])
     if not 0.8 * STEP_V < abs(step) < 1.2 * STEP_V:
         raise measure.MeasureError(f"dump {n}: differential step {step:.4f} V, not the bench's 0.5 V")
-    return measure.settling_time(ts, vs, t_rise, tol=1e-3, v_final=v_end, hold=0.2e-9), step
+    if abs(v_end - LEVELS[n]) > LEVEL_TOL:
+        raise measure.MeasureError(f"dump {n}: ends at {v_end:.4f} V, not at its level {LEVELS[n]:+.3f} V")
+    return measure.settling_time(ts, vs, t_rise, tol=1e-3, v_final=v_end, hold=0.2e-9), step, v_end
+
+
+def steady(ends, group):
+    """Check that a group's last two steps to each of its levels end within LEVEL_DRIFT; ends: {dump: V}."""
+    for n in list(MEASURED[group])[-2:]:
+        if abs(ends[n] - ends[n - 2]) > LEVEL_DRIFT:
+            raise measure.MeasureError(f"{group} steps not steady: dump {n - 2} ends at {ends[n - 2]:.5f} V, "
+                                       f"dump {n} at {ends[n]:.5f} V")
+
+
+def measure_run(t, vecs, vdd, bw):
+    """Each position's worst settling (s) and its groups' worsts from one run's data; returns (figures, steps)."""
+    phases = {"p1": vecs[6], "p2": vecs[7]}
+    figures, groups, steps = {}, {}, []
+    for k in positions.POSITIONS:
+        d = positions.loads(k, bw)["settle_phase"]
+        rises = crossings(t, phases[d], vdd / 2, True)
+        falls = crossings(t, phases[d], 0.9 * vdd, False)
+        res = {n: dump(t, vecs[k - 1], rises, falls, d, n) for group in MEASURED.values() for n in group}
+        for n, (x, s, v) in res.items():
+            print(f"# I{k}{RANGES[bw]} step {n}: {s:+.4f} V to {v:+.4f} V, settles in {x * 1e9:.2f} ns")
+        for group, dumps in MEASURED.items():
+            if group == "centre" and {math.copysign(1, res[n][1]) for n in dumps} != {1.0, -1.0}:
+                raise measure.MeasureError(f"I{k}: the measured steps about vcm are of one sign")
+            steady({n: res[n][2] for n in dumps}, group)
+            groups[f"i{k}{RANGES[bw]}_{group}"] = max(res[n][0] for n in dumps) * 1e9
+        figures[f"settle_i{k}{RANGES[bw]}_ns"] = max(x for x, _, _ in res.values()) * 1e9
+        steps += [abs(s) for _, s, _ in res.values()]
+    n = MEASURED["bottom"][-1]
+    sel = (t >= settle_start("p1", RESET + IDLE + n) - 10e-9) & (t < settle_start("p1", RESET + IDLE + n + 1) - 10e-9)
+    print(f"# {'wide' if bw else 'narrow'} range, period of the last measured step: vcm {np.mean(vecs[14][sel]):.4f} V "
+          f"(vdd/2 = {vdd / 2:.4f} V); output common modes " +
+          " ".join(f"I{k + 1} {np.mean(vecs[8 + k][sel]) / 2:.4f}" for k in range(6)) + " V")
+    for group in MEASURED:
+        name, worst = measure.worst({g: x for g, x in groups.items() if g.endswith(group)}, "max")
+        print(f"# {'wide' if bw else 'narrow'} range, {group} steps: worst {worst:.3f} ns ({name})")
+    return figures, steps
 
 
 def main():
@@ -169,32 +223,18 @@ def main():
     if not all(env.values()):
         raise RunError("SIGNOFF_HEADER, SIGNOFF_NETLIST and SIGNOFF_VDD must be set: run this bench through signoff")
     vdd = float(env["SIGNOFF_VDD"])
-    (work / "settle.sp").write_text(deck(env["SIGNOFF_NETLIST"], env["SIGNOFF_HEADER"], "settle.txt", vdd / 2))
-    ngspice(work / "settle.sp")
-    t, vecs = measure.read_wrdata(work / "settle.txt", 15)
-    phases = {"p1": vecs[6], "p2": vecs[7]}
+    decks = []
+    for bw, tag in RANGES.items():
+        deck_file = work / f"settle{tag}.sp"
+        deck_file.write_text(deck(env["SIGNOFF_NETLIST"], env["SIGNOFF_HEADER"], f"settle{tag}.txt", vdd / 2, bw))
+        decks.append(deck_file)
+    ngspice_all(decks)
     figures, steps = {}, []
-    for k in positions.POSITIONS:
-        d = positions.loads(k)["settle_phase"]
-        rises = crossings(t, phases[d], vdd / 2, True)
-        falls = crossings(t, phases[d], 0.9 * vdd, False)
-        res = {n: dump(t, vecs[k - 1], rises, falls, d, n) for n in MEASURED}
-        for n, (x, s) in res.items():
-            print(f"# I{k} step {n}: {s:+.4f} V, settles in {x * 1e9:.2f} ns")
-        if {math.copysign(1, s) for _, s in res.values()} != {1.0, -1.0}:
-            raise measure.MeasureError(f"I{k}: the measured steps are of one sign")
-        now = max(x for x, _ in res.values()) * 1e9
-        first = np.mean([res[n][0] for n in MEASURED[:4]]) * 1e9
-        last = np.mean([res[n][0] for n in MEASURED[4:]]) * 1e9
-        if abs(last - first) > DRIFT * now:
-            raise measure.MeasureError(f"I{k}: settling still moving ({first:.2f} then {last:.2f} ns): "
-                                       "not in steady state")
-        figures[f"settle_i{k}_ns"] = now
-        steps += [abs(x) for _, x in res.values()]
-    for label, n in (("first", MEASURED[0]), ("last", MEASURED[-1])):
-        sel = (t >= settle_start("p1", RESET + IDLE + n) - 10e-9) & (t < settle_start("p1", RESET + IDLE + n + 1) - 10e-9)
-        print(f"# period of the {label} measured step: vcm {np.mean(vecs[14][sel]):.4f} V (vdd/2 = {vdd / 2:.4f} V); "
-              "output common modes " + " ".join(f"I{k + 1} {np.mean(vecs[8 + k][sel]) / 2:.4f}" for k in range(6)) + " V")
+    for bw, tag in RANGES.items():
+        t, vecs = measure.read_wrdata(work / f"settle{tag}.txt", 15)
+        f, s = measure_run(t, vecs, vdd, bw)
+        figures.update(f)
+        steps += s
     name, worst = measure.worst(figures, "max")
     print(f"# worst position: {name}")
     print(f"settle_ns = {worst:.3f}")

@@ -38,19 +38,24 @@
 *   p1e, p2e  NMOS 120 (12 x 10 integ)                                          105 fF + 0.2 pF = 305 fF
 *   p1eb p2eb PMOS 240 (12 x 20 integ)                                          221 fF + 0.2 pF = 421 fF
 *   rs        NMOS 120 (integ) + (none from the cmfb, which has no reset switch) + 26 x 0.42 (tnet); rsb PMOS 240 (integ); static lines
-* Inverter input (wp = 2 wn, L 0.15): 3.8 fF per um of wn (gate charge of a full-swing step, tt).
+* Inverter input (wp = 2 wn, NMOS L 0.18, PMOS L 0.15): 3.8 fF per um of wn (gate charge of a full-swing step, tt).
 *
 * Figures (clkgen bench, schematic, 48% and 52% duty, at the switch gates), tt / ss_cold / ss_hot / ff_cold:
-*   gap_ns 3.14 / 3.09 / 3.92 / 2.60 (smallest, at least 2), gap_max_ns 3.14 / 3.09 / 3.92 / 2.60 (at most 5),
-*   order_ns 1.96 / 1.90 / 2.45 / 1.61 (at least 1), width_ns 114.6 / 114.6 / 113.3 / 115.5 (at least 110),
-*   iclk_ua 33.9 / 27.7 / 31.3 / 38.4 with the switch load (clock budget 150 uA).
+*   gap_ns 3.26 / 3.18 / 4.04 / 2.72 (smallest, at least 2), gap_max_ns 3.26 / 3.19 / 4.04 / 2.72 (at most 5),
+*   order_ns 2.03 / 1.96 / 2.53 / 1.69 (at least 1), width_ns 114.5 / 114.4 / 113.1 / 115.3 (at least 110),
+*   iclk_ua 34.2 / 27.9 / 31.6 / 38.4 with the switch load (clock budget 150 uA).
+* NMOS at L 0.18, not the kit's 0.15 minimum: at ff_cold the nfet_01v8 model at L 0.15 made the
+* whole filter's Newton take 17 iterations a time point and reject one point in five (ff_cold: 7.7 s a clock
+* period against 1.1 s with L 0.18, 5.5 iterations a point; a 64-period probe of the whole filter with ngspice's
+* rusage, schematic; design notes, cold convergence). The logic is 3% slower for it; the figures above are with it.
 *
 * Devices: 68 MOSFETs (2 x 28 a phase, 4 delay capacitors, 4 clock input, 4 reset), 4 res_high_po.
 * Junction areas: ad = as = W*0.29u, pd = ps = 2*(W + nf*0.29u) (nf fingers of W/nf); layout folds the wide
 * devices, and the delay capacitors' source and drain sit on vdd (no junction swing).
 
 .subckt clkgen_inv a y vdd vss wn=1 wp=2 nf=1
-xmn y a vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 nf={nf}
+* NMOS L 0.18 for the solver at cold (see above); PMOS at the minimum
+xmn y a vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.18 nf={nf}
 + ad={wn*0.29} as={wn*0.29} pd={2*(wn+nf*0.29)} ps={2*(wn+nf*0.29)}
 xmp y a vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 nf={nf}
 + ad={wp*0.29} as={wp*0.29} pd={2*(wp+nf*0.29)} ps={2*(wp+nf*0.29)}
@@ -58,9 +63,9 @@ xmp y a vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 nf={nf}
 
 * NAND2: a is the input next to the output (the late-arriving RC input), b the one next to vss
 .subckt clkgen_nand2 a b y vdd vss wn=2 wp=2
-xmna y a m vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 nf=1
+xmna y a m vss sky130_fd_pr__nfet_01v8 w={wn} l=0.18 nf=1
 + ad={wn*0.29} as={wn*0.29} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
-xmnb m b vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 nf=1
+xmnb m b vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.18 nf=1
 + ad={wn*0.29} as={wn*0.29} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
 xmpa y a vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 nf=1
 + ad={wp*0.29} as={wp*0.29} pd={2*(wp+0.29)} ps={2*(wp+0.29)}

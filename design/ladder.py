@@ -280,6 +280,43 @@ def effective(units, wide=False):
     return units["a"] * units["b"] / (units["a"] + units["b"] + c)
 
 
+# ---- T-network wire loads (design review D9), estimated until the array is drawn -----------------------------
+# A T-network's centre is a high-impedance node: what hangs on it from ground adds to its c leg, and any coupling
+# from its a-leg net to its b-leg net adds straight to Ceff (about 15 fF for Ci/129). The legs' bottom plates sit
+# on low-impedance nets (an output, a summing node, vcm, a switch) and only load them.
+WIRE_CENTRE_F = 1.5e-15    # centre: the top plates' metal-4 strap over the array, about 30 um at 0.05 fF/um
+WIRE_BOTTOM_F = 1.0e-15    # per unit, bottom plate (metal 3) to substrate: 26.5 um2 of plate plus its fringe
+WIRE_AB_F = 0.05e-15       # a-leg net to b-leg net of one T, straps 10 um side by side at 5 aF/um
+AB_SWEEP_F = (0.0, 0.05e-15, 0.2e-15, 0.5e-15, 1e-15, 2e-15)   # a-to-b coupling of the sensitivity table
+
+
+def effective_wired(units, wide=False, centre_f=WIRE_CENTRE_F, ab_f=WIRE_AB_F):
+    """Ceff in units of a realised path with a parasitic centre_f on its centre and ab_f from a to b (farads)."""
+    if "plain" in units:
+        return units["plain"] + ab_f / unit_farad()
+    c = units["c"] + (0 if wide or "s" not in units else units["s"]) + centre_f / unit_farad()
+    return units["a"] * units["b"] / (units["a"] + units["b"] + c) + ab_f / unit_farad()
+
+
+def wired(paths, realisations, wide, centre_f=WIRE_CENTRE_F, ab_f=WIRE_AB_F):
+    """The paths with their unit counts and the estimated wire loads (resonators' Cs left as drawn units)."""
+    out = []
+    for p in paths:
+        u = realisations[p.name]
+        ceff = effective(u, wide) if p.name.startswith("cs") else effective_wired(u, wide, centre_f, ab_f)
+        out.append(dataclasses.replace(p, g=math.copysign(ceff / CI_UNITS, p.g)))
+    return out
+
+
+def sensitivity(paths, realisations):
+    """Rows (ab_f, range, figures) of the response against a-to-b coupling, every T and coupling path alike."""
+    rows = []
+    for ab in AB_SWEEP_F:
+        for wide in (False, True):
+            rows.append((ab, "wide" if wide else "narrow", figures(wired(paths[wide], realisations, wide, ab_f=ab), wide)))
+    return rows
+
+
 def quantised(paths, realisations, wide):
     """The paths with the realised (unit-count) coefficients, for the z-domain check."""
     out = []
@@ -425,12 +462,22 @@ def write_tnet(d, path):
                     count += 1
             lines.append(f"xmr{p.name}{side} {centre} rs vcm vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 "
                          f"ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; reset: centre to vcm (static, any Ron serves)")
-    lines.append(f"* {count} unit capacitors")
+            lines.append(f"cwc{p.name}{side} {centre} vss {WIRE_CENTRE_F * 1e15:g}f  ; estimated wire load: centre strap")
+            lines.append(f"cwab{p.name}{side} {left} {right} {WIRE_AB_F * 1e15:g}f  ; estimated a-to-b coupling")
+            for leg, node in legs:
+                lines.append(f"cwb{p.name}{side}{leg} {node} vss {u[leg] * WIRE_BOTTOM_F * 1e15:g}f  "
+                             "; estimated wire load: bottom plates")
+    lines.append(f"* {count} unit capacitors; estimated wire loads (cw*): design/ladder.py WIRE_* (design review D9)")
     lines.append(".ends tnet")
     path.write_text("\n".join(lines) + "\n")
 
 
-def main():
+def main(argv=None):
+    import argparse
+    ap = argparse.ArgumentParser(description="bpf260 design script: prints the design, writes the unit table and "
+                                 "the T-network cell")
+    ap.add_argument("--out", type=Path, help="folder for units.json and tnet.spice (default: design/ and cells/)")
+    args = ap.parse_args(argv)
     d = design()
     qn, qw = d["quantised"]
     ni, wi = d["ideal"]
@@ -440,6 +487,17 @@ def main():
     for label, paths in (("ideal narrow", ni), ("ideal wide", wi), ("units narrow", qn), ("units wide", qw)):
         fig = figures(paths, "wide" in label)
         print(f"{label:13s} " + " ".join(f"{k} {v:.4g}" for k, v in fig.items()))
+    real = d["units"]
+    for label, wide in (("wired narrow", False), ("wired wide", True)):
+        fig = figures(wired(d["ideal"][wide], real, wide), wide)
+        print(f"{label:13s} " + " ".join(f"{k} {v:.4g}" for k, v in fig.items()))
+    print(f"wire loads (estimated, design review D9): centre {WIRE_CENTRE_F * 1e15:.2f} fF a T, bottom plate "
+          f"{WIRE_BOTTOM_F * 1e15:.2f} fF a unit, a-to-b {WIRE_AB_F * 1e15:.2f} fF a path")
+    print("sensitivity to a-to-b coupling (every non-resonator path alike; centre wire load as above):")
+    print("  a-b fF  range   centre kHz  ripple dB  notch kHz  bw kHz  rejection dB")
+    for ab, rng, fig in sensitivity(d["ideal"], real):
+        print(f"  {ab * 1e15:6.2f}  {rng:6s}  {fig['centre_khz']:10.3f}  {fig['ripple_db']:9.3f}  "
+              f"{fig['notch_hi_khz']:9.3f}  {fig['bw_khz']:6.3f}  {fig['rejection_db']:12.2f}")
     for label, paths in (("narrow", qn), ("wide", qw)):
         print(f"node peaks / output peak, {label}: " + " ".join(f"{k} {v:.3f}" for k, v in node_peaks(paths).items()))
     print("paths (units per side; T-network a-b-c(+s switched by bw)):")
@@ -454,8 +512,10 @@ def main():
     area_mm2 = 2 * n * (UNIT_W + 2.0) * (UNIT_L + 2.0) * 1e-6
     print(f"units: {n} per side, {2 * n} in all, unit {cu * 1e15:.1f} fF; capacitor area {area_mm2:.4f} mm2 "
           f"(at a {UNIT_W + 2:.0f} um pitch)")
-    write_units(d, ROOT / "design/units.json")
-    write_tnet(d, ROOT / "cells/tnet.spice")
+    if args.out:
+        args.out.mkdir(parents=True, exist_ok=True)
+    write_units(d, args.out / "units.json" if args.out else ROOT / "design/units.json")
+    write_tnet(d, args.out / "tnet.spice" if args.out else ROOT / "cells/tnet.spice")
 
 
 if __name__ == "__main__":

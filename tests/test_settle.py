@@ -31,13 +31,34 @@ def test_one_crossing_needs_exactly_one():
             settle.one_crossing(times, lo, hi, "x")
 
 
-def test_step_sequence_swings_about_zero():
-    # half a step first, then full steps of alternating sign: the output walks 0, +h, -h, +h, ...
-    levels = [settle.step_level(n) for n in range(-1, 5)]
-    assert levels == pytest.approx([0, settle.VX / 2, -settle.VX, settle.VX, -settle.VX, settle.VX])
+def test_step_sequence_walks_the_levels():
+    # the samples, times Cs/Ci and summed, walk the output through LEVELS: about vcm first, then to each edge
+    samples = [settle.step_level(n) for n in range(-1, settle.STEPS + 2)]
+    assert samples[0] == 0 and samples[-1] == 0
+    assert samples[1:4] == pytest.approx([settle.VX / 2, -settle.VX, settle.VX])
     assert settle.VX * settle.CS_UNITS / settle.CI_UNITS == pytest.approx(0.5)
-    out = np.cumsum(levels[1:])
-    assert out == pytest.approx(settle.VX / 2 * np.array([1, -1, 1, -1, 1]))
+    out = np.cumsum(samples[1:-1]) * settle.CS_UNITS / settle.CI_UNITS
+    assert out == pytest.approx(settle.LEVELS)
+    assert max(settle.LEVELS) == pytest.approx(0.9) and min(settle.LEVELS) == pytest.approx(-0.9)
+
+
+def test_measured_steps_are_half_volt_and_reach_both_edges():
+    for group, dumps in settle.MEASURED.items():
+        for n in dumps:
+            assert abs(settle.LEVELS[n] - settle.LEVELS[n - 1]) == pytest.approx(0.5), (group, n)
+    ends = {g: sorted({round(settle.LEVELS[n], 6) for n in d}) for g, d in settle.MEASURED.items()}
+    assert ends == {"centre": [-0.25, 0.25], "top": [0.4, 0.9], "bottom": [-0.9, -0.4]}
+
+
+def test_steady_catches_a_drifting_level_in_either_order():
+    d = list(settle.MEASURED["top"])
+    ends = {n: settle.LEVELS[n] for n in d}
+    settle.steady(ends, "top")
+    for n in (d[-1], d[-3]):          # the later or the earlier of a pair moved by 2 mV
+        moved = dict(ends)
+        moved[n] += 2e-3
+        with pytest.raises(MeasureError):
+            settle.steady(moved, "top")
 
 
 def test_load_capacitor_units_and_fraction():
