@@ -104,3 +104,14 @@ def test_units_read_back_give_the_same_response(built):
         a = ladder.response(ladder.paths_from_units(data, wide), f)
         b = ladder.response(built["quantised"][wide], f)
         assert np.allclose(a, b, rtol=1e-12, atol=1e-15)
+
+
+def test_wire_loads_move_ceff_as_their_equations_say():
+    u = {"a": 2, "b": 2, "c": 3, "s": 7}
+    unit = ladder.unit_farad()
+    assert ladder.effective_wired(u, centre_f=0, ab_f=0) == pytest.approx(ladder.effective(u))
+    assert ladder.effective_wired(u, True, centre_f=0, ab_f=0) == pytest.approx(ladder.effective(u, True))
+    # a centre load of one unit adds one unit to the ground leg: 4 / (2 + 2 + 3 + 7 + 1)
+    assert ladder.effective_wired(u, centre_f=unit, ab_f=0) == pytest.approx(4 / 15)
+    # a-to-b coupling adds straight to Ceff, with its sign (a factor of 2 or a lost term is caught)
+    assert ladder.effective_wired(u, centre_f=0, ab_f=0.5 * unit) == pytest.approx(4 / 14 + 0.5)

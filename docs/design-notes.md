@@ -151,12 +151,48 @@ say schematic, extracted or model.
   seconds also depends on the machine's load.
 - Fix: no time limit in the bench; the bench's `minutes` in the sign-off configuration bounds the run.
 
-## ff_cold: the whole filter converges slowly
+## ff_cold: the whole filter converges slowly (design review D1)
 - Symptom: the 3,117-period tone run at ff_cold did not finish in 60 minutes, in two sign-off runs; a 12-period
   run of the same deck with rusage took 3.7 s a period: 147 accepted time points a period and 20 Newton iterations
   a time point, against 90 and 6 at tt (ff_cold, schematic). ngspice's default tolerances, or the whole-filter
-  set without the wider trtol, change neither figure by more than 10%.
-- Cause: not found yet. At 1.98 V and -40 C every edge is fastest; the iteration count points at a node that
-  Newton struggles with on each edge, not at the truncation-error control.
-- Fix: open. The tone bench's `minutes` (60) stops the run, so ff_cold gives no tone figure and the row stays on
-  the pending list with this reason; the simulation-cost budget stays open.
+  set without the wider trtol, change neither figure by more than 10%. The design review traced it to the clock
+  generator (ideal phase sources in its place: 3.0 iterations a point at ff_cold).
+- Hunt: the clock generator's logic is all minimum-length devices. A 64-period probe of the whole filter from
+  reset (40 periods of reset, 24 of a 260 kHz tone, trtol 25 set, ngspice rusage, schematic, 8 cores shared)
+  with the clock generator's NMOS at L 0.15 and at L 0.18, nothing else changed: ff_cold L 0.15 7.75 s a period,
+  194,520 iterations for 11,585 accepted points (16.8 a point), 2,125 rejected; ff_cold L 0.18 1.10 s a period,
+  25,415 iterations for 4,610 points (5.5 a point), 119 rejected; tt L 0.15 0.91 s a period, 5.0 a point.
+- Cause: the kit's nfet_01v8 at its 0.15 um minimum length, at -40 C with the fast process, where the clock
+  generator's inverters and NANDs switch: Newton loses the edge there and the step is cut again and again.
+  The same device at 0.18 um converges as at tt.
+- Fix: every NMOS of the clock generator at L 0.18 (cells/clkgen.spice). The logic is 3% slower; the clkgen rows
+  hold at all four corners (gap 2.72 ns at ff_cold to 4.04 ns at ss_hot, order 1.69 ns least, width 113.1 ns least;
+  clkgen bench, schematic). KLU in place of the default sparse solver was tried on the same probe and is slower:
+  at tt 2.33 s a period with trtol 25 (13 iterations a point) against 1.26 s without it; with ngspice's default
+  trtol (7) it failed the operating point at ff_cold with L 0.15 (timestep too small) and took 12.2 s a period
+  at tt (5,181 rejected points in 64 periods). KLU stays off.
+
+## Stability and settling in the narrow range only (design review D6)
+- Symptom: loop, settle and ota_gain loaded each position as in the narrow range; the wide range's doubled
+  T-networks lose their switched legs, so the hold-phase output loads fall (I4: 348 to 218 fF a side).
+- Fix: each of the three benches runs both ranges' loads and prints the worst. At tt (schematic, this design):
+  pm_deg 62.82 deg, the worst now I4 hold in the wide range (64.66 deg narrow); settle_ns 47.50 ns, I1 narrow
+  (47.35 ns wide); ota_gain 75.36 dB, the same in both ranges within 0.001 dB (loop, settle, ota_gain, tt).
+
+## Settling measured only about vcm (design review D7)
+- Symptom: the settle bench stepped between +-0.25 V differential, never near the swing's edge.
+- Fix: after 28 steps about vcm the bench walks each output out to the edge (differential +-0.9 V, vcm +-0.45 V a
+  side) and back, four steps at each edge in both directions, and reports the worst of all groups; each group
+  must end steady (its last two steps to a level within 1 mV) and within 50 mV of its nominal level. At tt
+  (schematic): about vcm 39.9 ns worst (I6), top edge 47.0 ns, bottom edge 47.5 ns (I1, settle, tt): the edge
+  steps are the slower ones.
+
+## T-networks without parasitics (design review D9)
+- Symptom: cells/tnet.spice had no wire loads; a T's Ceff is 5 to 19 fF, so a fraction of a femtofarad between
+  its a and b nets is a percent-level error.
+- Fix: the design script writes estimated wire loads into tnet (design/ladder.py WIRE_*: 1.5 fF on each centre,
+  1.0 fF a unit of bottom plate, 0.05 fF a-to-b a path) and prints the response with them and a table against
+  a-to-b coupling (every path alike; design script run): 0 fF narrow ripple 0.543 dB, notch 278.76 kHz;
+  0.5 fF 0.376 dB, 278.90 kHz; 1 fF 0.255 dB, 279.05 kHz; 2 fF 0.109 dB, 279.33 kHz, rejection 57.1 dB; the
+  centre moves by under 0.01 kHz. So the drawn array must keep each T's a and b nets within about 1 fF of each
+  other for the notch to stay within its 0.5% window (277.41 to 280.19 kHz) with room for the ratio errors.
