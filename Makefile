@@ -5,6 +5,7 @@
 #   make test     the tests: pytest, then `signoff run` on each configuration in signoff/, then the pending list
 #   make design   the design script alone (writes cells/tnet.spice and design/units.json, prints the design)
 #   make gmid     the gm/ID tables (design/gmid/*.csv) from ngspice sweeps at tt
+#   make crossings  each block's shortest bench at three crossings outside the four corners (not in CI)
 #
 # Needs ngspice, the SKY130 kit under $PDK_ROOT and the project's sign-off tool `signoff` on PATH; `make venv`
 # makes the Python environment (.venv with numpy, scipy, matplotlib, pytest).
@@ -15,7 +16,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 # the whole-filter and block benches run at tt by the main job, in this order
 TT_BENCHES := model_ideal alias clkgen tgate_ron settle ota_gain loop idd startup tone_ideal tone psrr
 
-.PHONY: all main design design-build gmid test venv clean
+.PHONY: all main design design-build crossings gmid test venv clean
 
 all: main
 
@@ -45,6 +46,25 @@ tt-%:
 	@echo "   $* (tt) started"; \
 	signoff sim signoff/bpf260.toml $* --corner tt > build/main/$*.log 2>&1 \
 	  && echo "   $* (tt) done" || { echo "   $* (tt) FAILED:"; tail -5 build/main/$*.log; exit 1; }
+
+# Crossings outside the four corners (design review D5), outside CI: each block's shortest bench once at each
+# crossing of design/crossings.toml; the corners one after another, the benches side by side; the rows' lines
+# of every run in build/crossings/table.txt
+CROSS_BENCHES := clkgen tgate_ron ota_ac settle ota_gain loop idd startup
+CROSSINGS     := ff_hot_low ss_lowrc ff_highrc
+crossings: design
+	@mkdir -p build/crossings; rm -f build/crossings/table.txt; status=0; \
+	for c in $(CROSSINGS); do \
+	  $(MAKE) --no-print-directory -k -j$(JOBS) CORNER=$$c $(addprefix cross-,$(CROSS_BENCHES)) || status=1; \
+	done; \
+	for c in $(CROSSINGS); do for b in $(CROSS_BENCHES); do \
+	  echo "== $$b at $$c" >> build/crossings/table.txt; \
+	  grep -E "^row |^$$b |exited|failed" build/crossings/$$b.$$c.log >> build/crossings/table.txt || echo "(no figures)" >> build/crossings/table.txt; \
+	done; done; cat build/crossings/table.txt; exit $$status
+
+cross-%:
+	@signoff sim design/crossings.toml $* --corner $(CORNER) > build/crossings/$*.$(CORNER).log 2>&1 \
+	  || { echo "   $* at $(CORNER) FAILED"; exit 1; }
 
 # The design script's generated files, rebuilt apart from the committed ones ([[rebuilt]] compares them)
 design-build: venv

@@ -38,7 +38,8 @@ import os
 import re
 from pathlib import Path
 
-from run import ROOT, RunError, folder, ngspice_all
+from run import ROOT, RunError, folder, ngspice_all, signoff_netlist
+from run import _device as run_device
 from netlist import instance, joined, position_loads
 import positions
 from model import measure
@@ -77,15 +78,39 @@ def integ_probe(text):
     if not m:
         raise RunError("subcircuit integ not in the sign-off netlist")
     ports, body = m.group(1).split(), m.group(2)
-    ota = re.compile(r"(?im)^(x\S*)\s+sn\s+sp\s+outp\s+outn\s+cmc\s+(.*\bota)\s*$")
-    found = ota.findall(body)
-    if len(found) != 1 or not re.search(r"(?im)^x\S*\s+outp\s+outn\s+cmc\s+.*\bcmfb\s*$", body):
-        raise RunError("integ: OTA (sn sp outp outn cmc ...) and CMFB (outp outn cmc ...) lines not found as "
-                       "expected; the probe ports cannot be placed")
     if any(p in ports for p in PROBES) or re.search(r"\b(sp_g|sn_g|cmc_o)\b", body):
         raise RunError("integ: a probe net name is already in use")
-    body = ota.sub(r"\1 sn_g sp_g outp outn cmc_o \2", body)
+    ota = re.compile(r"(?im)^(x\S*)\s+sn\s+sp\s+outp\s+outn\s+cmc\s+(.*\bota)\s*$")
+    found = ota.findall(body)
+    if found or re.search(r"(?im)^x\S*\s.*\b(ota|cmfb)\s*$", body):      # the schematic: ota and cmfb instances
+        if len(found) != 1 or not re.search(r"(?im)^x\S*\s+outp\s+outn\s+cmc\s+.*\bcmfb\s*$", body):
+            raise RunError("integ: OTA (sn sp outp outn cmc ...) and CMFB (outp outn cmc ...) lines not found as "
+                           "expected; the probe ports cannot be placed")
+        body = ota.sub(r"\1 sn_g sp_g outp outn cmc_o \2", body)
+    else:                                                                    # flat (extracted): move the gates
+        body = _flat_probe(body)
     return f".subckt integ_probe {' '.join(ports + list(PROBES))}\n{body}.ends integ_probe\n"
+
+
+GATE_PROBE = {"sp": "sp_g", "sn": "sn_g", "cmc": "cmc_o"}
+
+
+def _flat_probe(body):
+    """A flat integ (every device at one level, as extracted): each MOSFET gate on sp, sn or cmc moves to its
+    probe net (the OTA's input pair and its output-branch sinks are the only gates there); the wiring's
+    capacitance stays on the network side. Fails unless both inputs and cmc have gates."""
+    out, moved = [], {net: 0 for net in GATE_PROBE}
+    for line in body.split("\n"):
+        tokens = line.split()
+        dev = run_device(tokens) if tokens and tokens[0][0] in "xX" else None
+        if dev and dev[0] == "mos" and dev[1][1] in GATE_PROBE:
+            moved[dev[1][1]] += 1
+            tokens[2] = GATE_PROBE[dev[1][1]]
+            line = " ".join(tokens)
+        out.append(line)
+    if not (moved["sp"] and moved["sn"] and moved["cmc"]) or moved["sp"] != moved["sn"]:
+        raise RunError(f"integ (flat): gates on sp, sn, cmc: {moved}; the probe ports cannot be placed")
+    return "\n".join(out)
 
 
 # ---- the circuit -------------------------------------------------------------------------------------------
@@ -299,9 +324,10 @@ def settled_states(work, text, header, netlist, vdd):
 
 
 def signoff_files():
-    header, netlist = os.environ.get("SIGNOFF_HEADER"), os.environ.get("SIGNOFF_NETLIST")
-    if not (header and netlist):
-        raise RunError("SIGNOFF_HEADER and SIGNOFF_NETLIST not set: run this bench through signoff")
+    header = os.environ.get("SIGNOFF_HEADER")
+    if not header:
+        raise RunError("SIGNOFF_HEADER not set: run this bench through signoff")
+    netlist = signoff_netlist()
     text = Path(netlist).read_text()
     if not re.search(r"(?im)^\.subckt\s+integ\s", text):  # a level above the leaf cells: from cells/
         text += "\n" + (ROOT / "cells/integ.spice").read_text()

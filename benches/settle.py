@@ -46,7 +46,7 @@ from pathlib import Path
 
 import numpy as np
 
-from run import ROOT, RunError, folder, ngspice_all
+from run import ROOT, RunError, folder, ngspice_all, signoff_netlist
 from netlist import UNIT_TT, instance as _instance, mim as _mim, position_loads  # noqa: F401 (tests)
 import positions
 from model import measure
@@ -223,10 +223,11 @@ def main():
     if not all(env.values()):
         raise RunError("SIGNOFF_HEADER, SIGNOFF_NETLIST and SIGNOFF_VDD must be set: run this bench through signoff")
     vdd = float(env["SIGNOFF_VDD"])
+    netlist = signoff_netlist()
     decks = []
     for bw, tag in RANGES.items():
         deck_file = work / f"settle{tag}.sp"
-        deck_file.write_text(deck(env["SIGNOFF_NETLIST"], env["SIGNOFF_HEADER"], f"settle{tag}.txt", vdd / 2, bw))
+        deck_file.write_text(deck(netlist, env["SIGNOFF_HEADER"], f"settle{tag}.txt", vdd / 2, bw))
         decks.append(deck_file)
     ngspice_all(decks)
     figures, steps = {}, []
