@@ -100,11 +100,11 @@ xmpc3_6 c6 vbp6 vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=1 nf=4 ad=5.8 as=5.8 pd=4
 xmpc5_6 vbcm6 vcp c6 vdd sky130_fd_pr__pfet_01v8 w=17 l=0.6 nf=3 ad=4.93 as=4.93 pd=35.74 ps=35.74
 xmnc7_6 vbcm6 vcn e6 vss sky130_fd_pr__nfet_01v8 w=11.4 l=1 nf=2 ad=3.306 as=3.306 pd=23.96 ps=23.96
 xmnc9_6 e6 vbcm6 vss vss sky130_fd_pr__nfet_01v8 w=8.6 l=1 nf=2 ad=2.494 as=2.494 pd=18.36 ps=18.36
-* vcp and vcn: the headroom of each stack is set by the supply, not by a device. A string of eight equal
-* res_high_po segments makes vcm = vdd/2 and two taps, tp = 7/8 vdd and tn = vdd/8; a diode-connected replica of
+* vcp and vcn: the headroom of each stack is set by the supply, not by a device. The res_high_po string below makes
+* vcm = vdd/2 and two taps, tp = vdd - 0.115 vdd and tn = 0.115 vdd; a diode-connected replica of
 * the PMOS cascode (at m5's current density) hangs from tp, one of the NMOS cascode (at m7's) stands on tn. The
 * OTA's cascode, at the same density and body bias, puts its source where the replica's is: the folding sources
-* and the output sinks keep vdd/8 (0.20 V at 1.62 V, 0.23 V at 1.8 V, 0.25 V at 1.98 V) at every process and
+* and the output sinks keep 0.115 vdd (0.19 V at 1.62 V, 0.21 V at 1.8 V, 0.23 V at 1.98 V) at every process and
 * temperature, and the cascodes keep the rest of vdd/2 - 0.45 V at the swing's extreme. Design sweep (ota_ac
 * with vcp and vcn forced, schematic): the best split of the 0.36 V at 1.62 V is 0.18 to 0.19 V on the bottom
 * device at ss_cold and ss_hot, 0.23 V at tt and flat from 0.23 to 0.30 V at ff_cold. The first cut's triode
@@ -121,17 +121,28 @@ xmpgd pm pm vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=1 nf=2 ad=2.9 as=2.9 pd=21.16
 xmpgm vcn pm vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=1 nf=2 ad=2.9 as=2.9 pd=21.16 ps=21.16
 * NMOS cascode replica: 2 fingers 5.7 um wide at L 1, 0.44 uA/um as in m7/m8 (35 uA in 80 um)
 xmng7 vcn vcn tn vss sky130_fd_pr__nfet_01v8 w=11.4 l=1 nf=2 ad=3.306 as=3.306 pd=23.96 ps=23.96
-* supply string: 8 x 1.25 kOhm res_high_po (w 0.69 u, l 1.54 u: 526 Ohm of heads plus 471 Ohm/um, tt), 180 uA at
-* 1.8 V; equal segments, so the taps are ratios that no corner moves. The replicas draw 5 uA from tp and give 5 uA
-* into tn: 5 mV on each tap, and none on vcm (they cancel there).
-xr1 vdd tp vss sky130_fd_pr__res_high_po w=0.69 l=1.54
-xr2 tp r2 vss sky130_fd_pr__res_high_po w=0.69 l=1.54
-xr3 r2 r3 vss sky130_fd_pr__res_high_po w=0.69 l=1.54
-xr4 r3 vcm vss sky130_fd_pr__res_high_po w=0.69 l=1.54
-xr5 vcm r5 vss sky130_fd_pr__res_high_po w=0.69 l=1.54
-xr6 r5 r6 vss sky130_fd_pr__res_high_po w=0.69 l=1.54
-xr7 r6 tn vss sky130_fd_pr__res_high_po w=0.69 l=1.54
-xr8 tn vss vss sky130_fd_pr__res_high_po w=0.69 l=1.54
+* supply string: 13 units of 769 Ohm (res_high_po w 1.41 u, l 2.13 u: 278 Ohm of heads plus 230 Ohm/um, tt), 10 kOhm
+* and 180 uA at 1.8 V, 2.5 kOhm at vcm. Each end segment is 1.5 units (one unit in series with two in parallel),
+* so tp and tn sit 1.5/13 = 0.115 vdd from the rails; all units are equal, so the taps are ratios that no corner
+* moves. vdd/8 (0.20 V at 1.62 V, 8 equal segments) left 6.9 dB of gain drop at ss_cold; 0.115 vdd gives 5.7 dB
+* there and 3.4 dB at tt (ota_ac, schematic). The replicas draw 5 uA from tp and give 5 uA into tn: 4 mV on each
+* tap, and none on vcm (they cancel there).
+xr1 vdd ta vss sky130_fd_pr__res_high_po w=1.41 l=2.13
+xr2 ta tp vss sky130_fd_pr__res_high_po w=1.41 l=2.13
+xr3 ta tp vss sky130_fd_pr__res_high_po w=1.41 l=2.13
+xr4 tp r4 vss sky130_fd_pr__res_high_po w=1.41 l=2.13
+xr5 r4 r5 vss sky130_fd_pr__res_high_po w=1.41 l=2.13
+xr6 r5 r6 vss sky130_fd_pr__res_high_po w=1.41 l=2.13
+xr7 r6 r7 vss sky130_fd_pr__res_high_po w=1.41 l=2.13
+xr8 r7 vcm vss sky130_fd_pr__res_high_po w=1.41 l=2.13
+xr9 vcm r9 vss sky130_fd_pr__res_high_po w=1.41 l=2.13
+xr10 r9 r10 vss sky130_fd_pr__res_high_po w=1.41 l=2.13
+xr11 r10 r11 vss sky130_fd_pr__res_high_po w=1.41 l=2.13
+xr12 r11 r12 vss sky130_fd_pr__res_high_po w=1.41 l=2.13
+xr13 r12 tn vss sky130_fd_pr__res_high_po w=1.41 l=2.13
+xr14 tn tb vss sky130_fd_pr__res_high_po w=1.41 l=2.13
+xr15 tn tb vss sky130_fd_pr__res_high_po w=1.41 l=2.13
+xr16 tb vss vss sky130_fd_pr__res_high_po w=1.41 l=2.13
 * The switched capacitors that dump onto vcm each phase (Cs left plates, T-network legs, CMFB refresh caps: about
 * 10 pF at 4 MHz, some 25 kOhm) drag vcm towards their mean; at 25 kOhm Thevenin (2 x 50 kOhm, the first cut) the
 * output common modes pulled vcm 40 mV off vdd/2 after the supply ramp and it took 10 us to come back (scratch
