@@ -15,8 +15,9 @@
 * Ti = -i(return)/i(drive side). Differential loop: broken at both OTA inputs, injected in anti-phase.
 * Common-mode loop: broken at cmc between the CMFB and the OTA.
 * The CMFB's clocks are static: p1 = vdd (refresh caps across the sense caps) or p2 = vdd (refresh caps on vcm
-* and vbcm); rst = 0. A quick design bench on a generic network: the rows' figures, per integrator position with
-* its ladder load and an operating point from a clocked transient, come from the ota_gain and loop benches.
+* and vbcm); rst = 0. A short block bench on a generic network: it gives the swing row (swing_drop_db, from
+* gain_drop_db) at every corner; the gain and margin rows, per integrator position with its ladder load and an
+* operating point from a clocked transient, come from the ota_gain and loop benches.
 * Figures: gain_db (OTA differential DC gain at vcm), gain_swing_db (at outputs vcm +-0.45 V per side, inputs at
 * vcm) and gain_drop_db; ugf_mhz (loop crossover, integrating phase) and ugf_hold_mhz; pm_deg and cm_pm_deg (worse
 * of both phases), with each phase's value; idd_ota_ua (OTA + CMFB from vdd), idd_bias_ua (bias + vcm divider, all

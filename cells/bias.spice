@@ -7,11 +7,11 @@
 *          0.19 V (ss_cold);
 *   vbcm_k the nominal gate level of the output-branch sinks: a cascoded sink replica (mnc9_k + mnc7_k) fed 5 uA by
 *          mpc3_k/mpc5_k, at the OTA sinks' current density. The SC CMFB refreshes cmc to it.
-* vcp and vcn (shared) come from wide-swing stacks: a narrow triode device under a cascode replica, both gates on
-* the output, so the folding sources keep about 0.21 V and the sinks about 0.18 V (tt) and track VDSAT with corner
-* (0.18/0.16 V ss_cold, 0.26/0.22 V ss_hot, 0.17/0.15 V ff_cold; op of ota and bias, schematic).
-* vcm = vdd/2 from two equal res_high_po resistors (5 kOhm each) with a 5.4 pF MIM bypass (tau 14 ns).
-* Per OTA 20 uA, generators 10 uA, divider 180 uA at 1.8 V: about 310 uA from vdd, besides iref.
+* vcp and vcn (shared) come from replicas of the cascodes standing on taps of the supply string, at 0.115 vdd
+* from each rail: the folding sources and the output sinks keep 0.21 V at tt, 0.19 V at ss_cold and ss_hot,
+* 0.23 V at ff_cold (op of ota and bias, schematic), whatever the devices' threshold and mobility.
+* vcm = vdd/2 from the middle of the same string (10 kOhm, 2.5 kOhm at vcm) with a 5.4 pF MIM bypass (tau 14 ns).
+* Per OTA 20 uA, generators 15 uA, string 180 uA at 1.8 V: 314 uA from vdd, besides iref (ota_ac, tt, schematic).
 * Sizes from design/gmid/*.csv (tt, 27 C); replicas are fingers of the OTA's devices (5 um wide, same L) at the
 * OTA's current density. Junction areas: ad = as = W*0.29u, pd = ps = 2*(W/nf + 0.29u) per finger.
 .subckt bias iref vbn1 vbn2 vbn3 vbn4 vbn5 vbn6 vbp1 vbp2 vbp3 vbp4 vbp5 vbp6 vbcm1 vbcm2 vbcm3 vbcm4 vbcm5 vbcm6
@@ -22,23 +22,23 @@ xmn0 iref iref vss vss sky130_fd_pr__nfet_01v8 w=20 l=2 nf=4 ad=5.8 as=5.8 pd=42
 * copy 1: 20 uA
 * master copy, 5 uA (half of mn0)
 xmna_1 vbp1 iref vss vss sky130_fd_pr__nfet_01v8 w=10 l=2 nf=2 ad=2.9 as=2.9 pd=21.16 ps=21.16
-* folding-source replica: 2 fingers of m3 (42 fingers, 105 uA) at 2.5 uA each
+* folding-source replica: 4 fingers of m3 (84 fingers, 105 uA) at 1.25 uA each
 xmpa3_1 a1 vbp1 vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=1 nf=4 ad=5.8 as=5.8 pd=42.32 ps=42.32
-* cascode replica (m5 finger) holds mpa3 at the folding source's VSD
+* cascode replica (3 fingers 5.67 um wide, 0.29 uA/um as in m5) holds mpa3 at the folding source's VSD
 xmpa5_1 vbp1 vcp a1 vdd sky130_fd_pr__pfet_01v8 w=17 l=0.6 nf=3 ad=4.93 as=4.93 pd=35.74 ps=35.74
-* 10 uA for the tail replica (4 folding-source fingers)
+* 10 uA for the tail replica (8 folding-source fingers, 6 cascode fingers)
 xmpb3_1 b1 vbp1 vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=1 nf=8 ad=11.6 as=11.6 pd=84.64 ps=84.64
 xmpb5_1 vbn1 vcp b1 vdd sky130_fd_pr__pfet_01v8 w=34 l=0.6 nf=6 ad=9.86 as=9.86 pd=71.48 ps=71.48
 * input-pair replica at vcm: 2 fingers of m1/m2 at 5 uA (the pair runs 6.4 uA a finger)
 xmnbr_1 vbn1 vcm t1 vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 nf=2 ad=2.9 as=2.9 pd=21.16 ps=21.16
 * tail replica: 1 finger of m0 (14 fingers) at 10 uA -> tail 140 uA
 xmnbt_1 t1 vbn1 vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-* 5 uA for the sink replica
+* 5 uA for the sink replica (as mpa3/mpa5)
 xmpc3_1 c1 vbp1 vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=1 nf=4 ad=5.8 as=5.8 pd=42.32 ps=42.32
 xmpc5_1 vbcm1 vcp c1 vdd sky130_fd_pr__pfet_01v8 w=17 l=0.6 nf=3 ad=4.93 as=4.93 pd=35.74 ps=35.74
-* NMOS cascode replica, one finger 5.7 um wide: 0.88 uA/um as in m7/m8
+* NMOS cascode replica, 2 fingers 5.7 um wide: 0.44 uA/um as in m7/m8 (35 uA in 80 um)
 xmnc7_1 vbcm1 vcn e1 vss sky130_fd_pr__nfet_01v8 w=11.4 l=1 nf=2 ad=3.306 as=3.306 pd=23.96 ps=23.96
-* sink replica, one 5.7 um finger: 0.88 uA/um as in m9/m10 (35 uA in 40 um)
+* sink replica, 2 fingers 4.3 um wide: 0.58 uA/um as in m9/m10 (35 uA in 60 um)
 xmnc9_1 e1 vbcm1 vss vss sky130_fd_pr__nfet_01v8 w=8.6 l=1 nf=2 ad=2.494 as=2.494 pd=18.36 ps=18.36
 * copy 2: 20 uA
 xmna_2 vbp2 iref vss vss sky130_fd_pr__nfet_01v8 w=10 l=2 nf=2 ad=2.9 as=2.9 pd=21.16 ps=21.16
