@@ -5,8 +5,10 @@
 #   make test     the tests: pytest, then `signoff run` on each configuration in signoff/, then the pending list
 #   make design   the design script alone (writes cells/tnet.spice and design/units.json, prints the design)
 #   make gmid     the gm/ID tables (design/gmid/*.csv) from ngspice sweeps at tt
+#   make layout   the drawn integrator from its script (layout/integ.tcl, Magic) into build/layout/integ.gds
+#   make layout-png   docs/integ-layout.png from that GDS ($PYTHON_EXE: a Python with the klayout module)
 #
-# Needs ngspice, the SKY130 kit under $PDK_ROOT and the project's sign-off tool `signoff` on PATH; `make venv`
+# Needs ngspice, Magic, the SKY130 kit under $PDK_ROOT and the project's sign-off tool `signoff` on PATH; `make venv`
 # makes the Python environment (.venv with numpy, scipy, matplotlib, pytest).
 
 PY      := .venv/bin/python
@@ -14,7 +16,10 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 # the whole-filter and block benches run at tt by the main job, in this order
 TT_BENCHES := model_ideal alias clkgen tgate_ron settle ota_gain loop idd startup tone_ideal tone psrr
 
-.PHONY: all main design gmid test venv clean
+.PHONY: all main design gmid test venv clean layout layout-png
+
+MAGIC     := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+PYTHON_EXE ?= python3
 
 all: main
 
@@ -36,7 +41,17 @@ main: design
 	  cat build/signoff/bpf260.sim.$$b/spec/table.md; \
 	done
 
-test: venv
+layout: build/layout/integ.gds
+build/layout/integ.gds: layout/integ.tcl
+	@mkdir -p build
+	$(MAGIC) layout/integ.tcl < /dev/null > build/layout.log 2>&1 || { tail -20 build/layout.log; exit 1; }
+	@grep -q '^integ:' build/layout.log || { tail -20 build/layout.log; exit 1; }
+
+# the committed PNG: drawn by this target, 480 px wide
+layout-png: layout
+	$(PYTHON_EXE) layout/png.py build/layout/integ.gds docs/integ-layout.png 480
+
+test: venv layout
 	$(PY) -m pytest -q
 	@for c in $(CONFIGS); do \
 	  echo "== signoff run $$c"; \

@@ -44,11 +44,5 @@ xs2nn t_n p2 vcm vss sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.15 nf=1 ad=0.435 as=0
 xs2np t_n p2b vcm vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xs2bp b_p p2 vbcm vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xs2bn b_n p2 vbcm vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-cw_cmc cmc vss 8f
-cw_outp outp vss 6f
-cw_outn outn vss 6f
-cw_t_p t_p vss 4f
-cw_t_n t_n vss 4f
-cw_b_p b_p vss 2f
-cw_b_n b_n vss 2f
+* wire loads: none here; the extracted netlist of the drawn integ carries them
 .ends cmfb

@@ -142,14 +142,5 @@ xcsn12 rn ln sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 xcsn13 rn ln sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 xcsn14 rn ln sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 
-* estimated wire loads (until the drawn cell is extracted): the MIM model has no bottom-plate parasitic, taken as
-* 0.4 fF a unit (metal3 plate and its strap to the substrate) on the bottom-plate nets, plus routing
-cwop outp vss 25f  ; estimated wire load: 37 Ci bottom plates + output strap
-cwon outn vss 25f  ; estimated wire load
-cwlp lp vss 8f     ; estimated wire load: 15 Cs bottom plates + strap
-cwln ln vss 8f     ; estimated wire load
-cwsp sp vss 10f    ; estimated wire load: summing-node strap to the OTA gate
-cwsn sn vss 10f    ; estimated wire load
-cwrp rp vss 6f     ; estimated wire load: right-plate strap and switch wiring
-cwrn rn vss 6f     ; estimated wire load
+* wire loads: none here; the extracted netlist of the drawn cell (layout/integ.tcl) carries them
 .ends integ
