@@ -57,15 +57,5 @@ xm10 sp cmc vss vss sky130_fd_pr__nfet_01v8 w=60 l=1 nf=12 ad=17.4 as=17.4 pd=12
 * (loop, tt, schematic); settling had room (40.3 ns worst at tt against 100 ns).
 xcl_p outp vss sky130_fd_pr__cap_mim_m3_1 w=29 l=29
 xcl_n outn vss sky130_fd_pr__cap_mim_m3_1 w=29 l=29
-* estimated wire loads
-cw_fn fn vss 8f
-cw_fp fp vss 8f
-cw_outp outp vss 15f
-cw_outn outn vss 15f
-cw_inp inp vss 5f
-cw_inn inn vss 5f
-cw_tail tail vss 4f
-cw_sn sn vss 4f
-cw_sp sp vss 4f
-cw_cmc cmc vss 6f
+* wire loads: none here; the extracted netlist of the drawn integ (layout/integ.tcl) carries them
 .ends ota
