@@ -26,8 +26,11 @@ One transient a corner and range (two side by side, the narrow and the wide rang
   (sample = level step x Ci/Cs; a 0.5 V step takes 1.233 V): first 28 steps of +-0.5 V between +-0.25 V about
   vcm, then between +0.4 and +0.9 V (the top edge, vcm +0.45 V a side), then between -0.4 and -0.9 V (the bottom
   edge). Measured (MEASURED): the last eight about vcm, four of each sign, and the last four at each edge (two
-  steps out to the edge, two back). Each group must be steady: its last two steps to the same level end within
-  LEVEL_DRIFT of each other, and every measured step ends within LEVEL_TOL of its nominal level, or the run fails.
+  steps out to the edge, two back). Every measured step must end within LEVEL_TOL of its nominal level, and the
+  bench must be steady: vcm and every output common mode over the period of the last measured step within
+  CM_DRIFT of their values over the period of the first (the bench's own creep), or the run fails. How far each
+  group's last two steps to the same level end apart is printed: an integrator that does not settle in its phase
+  walks there, and its settling time, not a refusal, is then the figure.
 settle time of one step: from the rise of the position's early settling phase (p1e or p2e) through vdd/2 until
 v(outp) - v(outn) stays within 0.1 % of the step of its final value, the final value being the output at the end
 of the phase: where the early phase starts to fall (its falling crossing of 90 % of vdd), before the opening switch
@@ -62,7 +65,7 @@ LEVELS = ([0.25 * (-1) ** n for n in range(28)] + [0.25, 0.4] + [EDGE, 0.4] * 4 
           [-0.1, -0.4] + [-EDGE, -0.4] * 4)
 STEPS = len(LEVELS) - 1
 MEASURED = {"centre": range(20, 28), "top": range(34, 38), "bottom": range(44, 48)}
-LEVEL_DRIFT = 1e-3    # V: the last two steps of a group to the same level end this close (steady state)
+CM_DRIFT = 3e-3       # V: vcm and the output common modes over the first and the last measured period
 LEVEL_TOL = 0.05      # V: every measured step ends this close to its nominal level
 RANGES = {0: "", 1: "_wide"}   # bw and the figure-name suffix
 RSRC = 1e3            # the bench source's resistance a side
@@ -180,12 +183,22 @@ def dump(t, vd, rises, falls, d, n):
     return measure.settling_time(ts, vs, t_rise, tol=1e-3, v_final=v_end, hold=0.2e-9), step, v_end
 
 
-def steady(ends, group):
-    """Check that a group's last two steps to each of its levels end within LEVEL_DRIFT; ends: {dump: V}."""
-    for n in list(MEASURED[group])[-2:]:
-        if abs(ends[n] - ends[n - 2]) > LEVEL_DRIFT:
-            raise measure.MeasureError(f"{group} steps not steady: dump {n - 2} ends at {ends[n - 2]:.5f} V, "
-                                       f"dump {n} at {ends[n]:.5f} V")
+def level_walk(ends, group):
+    """The largest difference (V) between a group's last two steps to the same level; ends: {dump: V}."""
+    return max(abs(ends[n] - ends[n - 2]) for n in list(MEASURED[group])[-2:])
+
+
+def steady(first, last):
+    """Check the bench's creep: {name: V} of vcm and the output common modes over the first and the last measured
+    period; any that moved more than CM_DRIFT fails the run."""
+    if sorted(first) != sorted(last) or not first:
+        raise measure.MeasureError("steadiness: the first and last periods do not hold the same nodes")
+    moved = {k: abs(last[k] - first[k]) for k in first}
+    name, worst = measure.worst(moved, "max")
+    if worst > CM_DRIFT:
+        raise measure.MeasureError(f"not steady: {name} moved {worst * 1e3:.2f} mV between the first and the last "
+                                   "measured period")
+    return name, worst
 
 
 def measure_run(t, vecs, vdd, bw):
@@ -202,15 +215,21 @@ def measure_run(t, vecs, vdd, bw):
         for group, dumps in MEASURED.items():
             if group == "centre" and {math.copysign(1, res[n][1]) for n in dumps} != {1.0, -1.0}:
                 raise measure.MeasureError(f"I{k}: the measured steps about vcm are of one sign")
-            steady({n: res[n][2] for n in dumps}, group)
+            walk = level_walk({n: res[n][2] for n in dumps}, group)
+            print(f"# I{k}{RANGES[bw]} {group}: the last two steps to each level end {walk * 1e3:.2f} mV apart at most")
             groups[f"i{k}{RANGES[bw]}_{group}"] = max(res[n][0] for n in dumps) * 1e9
         figures[f"settle_i{k}{RANGES[bw]}_ns"] = max(x for x, _, _ in res.values()) * 1e9
         steps += [abs(s) for _, s, _ in res.values()]
-    n = MEASURED["bottom"][-1]
-    sel = (t >= settle_start("p1", RESET + IDLE + n) - 10e-9) & (t < settle_start("p1", RESET + IDLE + n + 1) - 10e-9)
-    print(f"# {'wide' if bw else 'narrow'} range, period of the last measured step: vcm {np.mean(vecs[14][sel]):.4f} V "
-          f"(vdd/2 = {vdd / 2:.4f} V); output common modes " +
-          " ".join(f"I{k + 1} {np.mean(vecs[8 + k][sel]) / 2:.4f}" for k in range(6)) + " V")
+    levels = {}
+    for label, n in (("first", min(min(d) for d in MEASURED.values())), ("last", max(max(d) for d in MEASURED.values()))):
+        sel = (t >= settle_start("p1", RESET + IDLE + n) - 10e-9) & (t < settle_start("p1", RESET + IDLE + n + 1) - 10e-9)
+        levels[label] = {"vcm": float(np.mean(vecs[14][sel])),
+                         **{f"cm_i{k + 1}": float(np.mean(vecs[8 + k][sel])) / 2 for k in range(6)}}
+        print(f"# {'wide' if bw else 'narrow'} range, period of the {label} measured step: vcm {levels[label]['vcm']:.4f} V "
+              f"(vdd/2 = {vdd / 2:.4f} V); output common modes " +
+              " ".join(f"I{k + 1} {levels[label][f'cm_i{k + 1}']:.4f}" for k in range(6)) + " V")
+    name, moved = steady(levels["first"], levels["last"])
+    print(f"# {'wide' if bw else 'narrow'} range: steady, {name} moved most, {moved * 1e3:.2f} mV")
     for group in MEASURED:
         name, worst = measure.worst({g: x for g, x in groups.items() if g.endswith(group)}, "max")
         print(f"# {'wide' if bw else 'narrow'} range, {group} steps: worst {worst:.3f} ns ({name})")

@@ -17,7 +17,7 @@
 .subckt bias iref vbn1 vbn2 vbn3 vbn4 vbn5 vbn6 vbp1 vbp2 vbp3 vbp4 vbp5 vbp6 vbcm1 vbcm2 vbcm3 vbcm4 vbcm5 vbcm6
 + vcn vcp vcm vdd vss
 * master diode, 10 uA in 4 fingers. gm/ID 17 at L 2 (design/gmid/nfet_01v8.csv): ID/W 0.5 uA/um -> W 20 u;
-* VDSAT 0.07 V so that the copies work down to the 0.12 V that vcp sits at in ss_cold; L 2 for matching.
+* VDSAT 0.07 V, small against the least drain voltage of its copies (vbpK and the replicas above them); L 2 for matching.
 xmn0 iref iref vss vss sky130_fd_pr__nfet_01v8 w=20 l=2 nf=4 ad=5.8 as=5.8 pd=42.32 ps=42.32
 * copy 1: 20 uA
 * master copy, 5 uA (half of mn0)

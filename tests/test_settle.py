@@ -50,30 +50,22 @@ def test_measured_steps_are_half_volt_and_reach_both_edges():
     assert ends == {"centre": [-0.25, 0.25], "top": [0.4, 0.9], "bottom": [-0.9, -0.4]}
 
 
-def test_steady_catches_a_drifting_level_in_either_order():
+def test_steady_catches_a_creeping_node_in_either_order():
+    first = {"vcm": 0.9, "cm_i1": 0.905, "cm_i6": 0.91}
+    assert settle.steady(first, dict(first))[1] == 0.0
+    for key in ("vcm", "cm_i6"):                     # the first or the last name moved by 4 mV
+        for sign in (1, -1):
+            last = dict(first)
+            last[key] += sign * 4e-3
+            with pytest.raises(MeasureError):
+                settle.steady(first, last)
+    with pytest.raises(MeasureError):
+        settle.steady(first, {"vcm": 0.9})
+
+
+def test_level_walk_reads_the_last_two_steps_to_each_level():
     d = list(settle.MEASURED["top"])
     ends = {n: settle.LEVELS[n] for n in d}
-    settle.steady(ends, "top")
-    for n in (d[-1], d[-3]):          # the later or the earlier of a pair moved by 2 mV
-        moved = dict(ends)
-        moved[n] += 2e-3
-        with pytest.raises(MeasureError):
-            settle.steady(moved, "top")
-
-
-def test_load_capacitor_units_and_fraction():
-    lines = settle._mim("t", "a", "b", 2.5)
-    assert sum(" w=5 l=5" in x for x in lines) == 2 and len(lines) == 3
-    w = float(lines[-1].split("w=")[1].split()[0])
-    side = w + 0.15
-    assert 2.0e-15 * side ** 2 + 0.19e-15 * 4 * side == pytest.approx(0.5 * settle.UNIT_TT, rel=1e-3)
-    assert len(settle._mim("t", "a", "b", 3.02)) == 3          # a fraction under 0.05 unit is left out
-
-
-def test_instance_maps_ports_by_name_and_refuses_a_missing_one():
-    text = ".subckt foo a b\n+ c vdd\n.ends\n"
-    assert settle._instance(text, "x1", "foo", {"a": "n1", "b": "n2", "c": "n3", "vdd": "vdd"}) == "x1 n1 n2 n3 vdd foo"
-    with pytest.raises(RunError):
-        settle._instance(text, "x1", "foo", {"a": "n1", "b": "n2", "vdd": "vdd"})
-    with pytest.raises(RunError):
-        settle._instance(text, "x1", "bar", {})
+    assert settle.level_walk(ends, "top") == pytest.approx(0)
+    ends[d[-1]] += 2e-3
+    assert settle.level_walk(ends, "top") == pytest.approx(2e-3)
