@@ -27,7 +27,7 @@ CM_NODES = [f"xdut.o{k}{s}" for k in range(1, 6) for s in "pn"] + ["outp", "outn
 
 def deck(title, data_file, periods, tones=(), tone_start=RESET, bw=0, rst_release=RESET, supply=None,
          vectors=("v(outp)-v(outn)", "v(inp)-v(inn)"), sampled=True, clock_follows_supply=False, burst=None,
-         options=SOLVER):
+         options=SOLVER, clock_start=0):
     """One whole-filter run of `periods` clock periods.
 
     tones: [(freq, differential peak V)], each a sine from phase 0 at tone_start periods.
@@ -35,6 +35,8 @@ def deck(title, data_file, periods, tones=(), tone_start=RESET, bw=0, rst_releas
     supply: an ngspice source value for vdd (default the corner's {vdd}).
     rst_release: period at which rst falls (None: rst stays low from t = 0).
     clock_follows_supply: the clock's and rst's high level is the supply's (for a supply ramp).
+    clock_start: period from which the clock runs; before it clk is held low (a clock that comes late, after
+        the supply and after rst's release).
     sampled: options interp, so wrdata writes the vectors at every k T.
     """
     t0 = tone_start * T
@@ -42,7 +44,7 @@ def deck(title, data_file, periods, tones=(), tone_start=RESET, bw=0, rst_releas
     lines = [f"* bpf260 whole filter: {title}", *header(),
              "xdut vddip 0 inp inn outp outn clk iref bw rst bpf260",
              f"vsup vdd 0 {supply or '{vdd}'}", "vmeas vdd vddip 0",
-             f"vclkraw clkraw 0 pulse(0 1 10n 1n 1n {T / 2 - 1e-9:.4e} {T:.4e})",
+             f"vclkraw clkraw 0 pulse(0 1 {clock_start * T + 10e-9:.4e} 1n 1n {T / 2 - 1e-9:.4e} {T:.4e})",
              ("bclk clks 0 v = v(vdd) * v(clkraw)" if clock_follows_supply else "bclk clks 0 v = {vdd} * v(clkraw)"),
              "rclk clks clk 50",
              "iiref vdd iref 10u", "rir vdd iref 10meg", "cir vdd iref 1p",

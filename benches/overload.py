@@ -1,41 +1,56 @@
-"""overload bench (own row recover_us, design review R6), at ss_cold (1.62 V, -40 C), where the swing is least.
+"""overload bench (own row recover_us, design review R6, D2 and D8), at ss_cold (1.62 V, -40 C), where the swing is
+least, and at ss_hot (1.62 V, 125 C), where the OTA's swing collapses.
 
 The whole filter from reset (released at 10 us), narrow range, driven at 260 kHz by 0.5 Vrms differential (the
-interface's largest input) through 1 kOhm a side; after 40 cycles (154 us, three envelope time constants of
-49 us: the two runs ring up alike, so only their difference matters) the amplitude doubles for 20
-cycles, then returns to 0.5 Vrms for 70 cycles. The ideal-element ladder runs the same stimulus: it never clips,
-so the difference between the two is what the overload did. Both outputs are read once a period (end of p2);
-their amplitude is fitted over sliding windows of 4 cycles, one window a cycle, the first ending at 5 cycles.
+interface's largest input) through 1 kOhm a side, for 190 cycles of the tone. From cycle 100 to 120 the amplitude
+doubles, then returns to 0.5 Vrms for 70 cycles. Cycle 100 is 385 us, about 8 envelope time constants (49 us)
+into the ring-up, so the envelope is steady before the burst. The ideal-element ladder runs the same stimulus: it
+never clips, so the difference between the two is what the transistors and the overload did. Both outputs are read
+once a period (end of p2); their amplitude is fitted over sliding windows of 4 cycles, one window a cycle, the first
+ending at 5 cycles, and the error is 20 log10 (transistors / ideal) of each window.
 
-    pre_err_db    |transistors against ideal| just before the burst (0.5 Vrms in band, swing within vcm +-0.45 V)
-    burst_db      transistors against ideal at the end of the burst (how hard it clipped), dB
-    burst_dev_db  the largest move of that error from its value before the burst, from the burst on, dB
-    recover_us    from the end of the burst until the error is back within 0.5 dB of its value before the
-                  burst for good (0 if it never left: the record after the burst is read from its end on)
+The reference is the mean error of the windows that lie within the 20 cycles before the burst (ending at cycles 84
+to 100); it must be steady there within 0.1 dB (max - min), or the bench fails, since a reference taken on a
+moving error would move the figure with the instant chosen.
+
+    ref_err_db    |reference error|: the transistors' own gain error against the ideal ladder at 0.5 Vrms, dB
+    burst_db      error at the end of the burst (window ending at cycle 120) against the ideal, dB
+    burst_dev_db  the largest move of the error from the reference, from the burst on, dB
+    recover_us    from the end of the burst (cycle 120) until the error is back within 0.5 dB of the reference for
+                  good (0 if it never left); the 4-cycle window adds up to 15 us of its own
+    peak_inner_v  the largest differential peak of the inner integrators I1 to I5 (o1 to o5) over the whole run,
+                  read once a period; the log gives each, a side against the 0.45 V swing, and I6's
+
+Figures are printed only after every run succeeded and the reference is steady.
 """
 
 import math
 
 import numpy as np
 
-from run import folder, ngspice_all
+from run import folder, ngspice
 import filter as whole
 import ideal_ladder
 from model import measure
 
 FREQ = 260e3
 AMP = 0.5 * math.sqrt(2)            # 0.5 Vrms differential, peak
-B0, B1 = 40, 60                    # burst, in cycles of the tone
-TOTAL = 130
+B0, B1 = 100, 120                   # burst, in cycles of the tone
+TOTAL = 190
+REF_CYCLES = 20                     # the reference: windows within the 20 cycles before the burst
+WINDOW = 4                          # cycles a window
+STEADY_DB = 0.1
+BAND_DB = 0.5
+SWING = 0.45                        # V a side about vcm (the architecture's swing)
+INNER = [f"v(xdut.o{k}p)-v(xdut.o{k}n)" for k in range(1, 6)]
 
 
-def per_cycle(data_file, offset):
-    """(window end times, amplitudes) of the tone, 4-cycle windows ending at each whole cycle."""
-    t, (y, _x) = measure.read_wrdata(data_file, 2)
+def per_cycle(t, y, offset):
+    """(window end times, amplitudes) of the tone, WINDOW-cycle windows ending at each whole cycle."""
     tau = t - offset * whole.T
-    ends = np.arange(5, TOTAL + 1) / FREQ      # from the 5th cycle: the first window starts after the first sample
+    ends = np.arange(WINDOW + 1, TOTAL + 1) / FREQ   # the first window starts after the first sample
     ends = ends[ends <= tau[-1] + 1e-12]
-    amps = [measure.tones_sampled(tau, y, [FREQ], e - 4 / FREQ, min(e, tau[-1]))[0][0] for e in ends]
+    amps = [measure.tones_sampled(tau, y, [FREQ], e - WINDOW / FREQ, min(e, tau[-1]))[0][0] for e in ends]
     return ends, np.array(amps)
 
 
@@ -44,26 +59,43 @@ def main():
     periods = whole.periods_for(TOTAL, FREQ)
     burst_periods = (B0 / FREQ / whole.T, B1 / FREQ / whole.T)
     burst = (whole.RESET + burst_periods[0], whole.RESET + burst_periods[1], 2.0)
-    (work / "filter.sp").write_text(whole.deck("0.5 Vrms at 260 kHz with a 2x burst", "filter.txt", whole.RESET + periods,
-                                               tones=[(FREQ, AMP)], burst=burst))
     (work / "ideal.sp").write_text(ideal_ladder.deck(ideal_ladder.load(), False, "tone", "ideal.txt", tones=[(FREQ, AMP)],
                                                      periods=periods, burst=(burst_periods[0], burst_periods[1], 2.0)))
-    ngspice_all([work / "filter.sp", work / "ideal.sp"])
-    t_r, a_r = per_cycle(work / "filter.txt", whole.RESET)
-    t_i, a_i = per_cycle(work / "ideal.txt", 0)
-    n = min(len(t_r), len(t_i))
-    err = 20 * np.log10(a_r[:n] / a_i[:n])
+    (work / "filter.sp").write_text(whole.deck("0.5 Vrms at 260 kHz with a 2x burst", "filter.txt", whole.RESET + periods,
+                                               tones=[(FREQ, AMP)], burst=burst,
+                                               vectors=("v(outp)-v(outn)", "v(inp)-v(inn)", *INNER)))
+    ngspice(work / "ideal.sp")          # one run at a time: the ideal ladder is short
+    ngspice(work / "filter.sp")
+    t_f, (y_f, _x, *inner) = measure.read_wrdata(work / "filter.txt", 2 + len(INNER))
+    t_i, (y_i, _xi) = measure.read_wrdata(work / "ideal.txt", 2)
+    t_r, a_r = per_cycle(t_f, y_f, whole.RESET)
+    _, a_i = per_cycle(t_i, y_i, 0)
+    n = min(len(t_r), len(a_i))
+    if t_r[n - 1] < TOTAL / FREQ - 1e-12:
+        raise SystemExit(f"the records end at cycle {t_r[n - 1] * FREQ:.1f}, short of {TOTAL}")
     t = t_r[:n]
-    pre = err[np.argmin(np.abs(t - B0 / FREQ))]
+    err = 20 * np.log10(a_r[:n] / a_i[:n])
+    half = 0.5 / FREQ
+    ref, spread = measure.steady_mean(t, err, (B0 - REF_CYCLES + WINDOW) / FREQ - half, B0 / FREQ + half / 2, STEADY_DB)
     at_burst = err[np.argmin(np.abs(t - B1 / FREQ))]
-    after = t >= B1 / FREQ
-    # back to the transistors' own error before the burst (their gain differs from the ideal ladder's by a few
-    # tenths of a dB at the corner, overload or not), within 0.5 dB for good
-    recovered = measure.entry_time(t[after], err[after], pre, 0.5, 20 / FREQ)
-    print(f"pre_err_db = {abs(pre):.3f}")
+    after = t >= B1 / FREQ - 1e-12
+    recovered = measure.entry_time(t[after], err[after], ref, BAND_DB, 20 / FREQ)
+    live = t_f >= whole.RESET * whole.T
+    pk = measure.peaks({f"o{k + 1}": v[live] for k, v in enumerate(inner)})
+    out_pk = measure.peaks({"out": y_f[live]})["out"]
+    print(f"reference error {ref:+.3f} dB (cycles {B0 - REF_CYCLES + WINDOW} to {B0}, spread {spread:.3f} dB "
+          f"within {STEADY_DB} dB)")
+    for name, v in sorted(pk.items()) + [("out (I6)", out_pk)]:
+        print(f"peak {name}: {v:.3f} V differential, {v / 2:.3f} V a side against {SWING} V"
+              + (" (beyond the swing)" if v / 2 > SWING else ""))
+    key, worst = measure.worst(pk, "max")
+    print(f"largest inner peak: {key}")
+    print(f"peak_inner_v = {worst:.3f}")
+    print(f"ref_err_db = {abs(ref):.3f}")
     print(f"burst_db = {at_burst:.3f}")
-    print(f"burst_dev_db = {np.max(np.abs(err[t >= B0 / FREQ] - pre)):.3f}")
+    print(f"burst_dev_db = {np.max(np.abs(err[t >= B0 / FREQ] - ref)):.3f}")
     print(f"recover_us = {(recovered - B1 / FREQ) * 1e6:.2f}")
+
 
 if __name__ == "__main__":
     main()

@@ -6,11 +6,12 @@
 * by cse/(cse + cr) = 2/3 a clock period (time constant about 2.5 periods, 0.6 us). Single-sampled: 12 MOSFETs
 * against 38 of the double-sampled form, which cost the whole filter's run time (the design review, R10).
 * Reset (the design review, R14): the CMFB has no reset switch of its own. The clock runs while rst = 1 (the
-* interface's clk is free-running), so the refresh caps charge each sense cap to vcm - vbcm within a few periods
-* and the output CM is at vcm when rst falls: the release needs no CM recovery, and the sense caps are never
-* shorted. A first cut tied the outputs to vcm and cmc to vbcm while in reset: the twelve outputs' common-mode
-* current then flowed into the 25 kOhm vcm divider and lifted vcm 44 mV at tt (design notes). With rst = 0 the
-* CMFB pulls a high output CM down through the sinks, with the input pair off or on (it does not act on the tail).
+* interface requires clk from power-up and in reset), so the refresh caps charge each sense cap to vcm - vbcm
+* within a few periods and the output CM is at vcm when rst falls: the release needs no CM recovery, and the sense
+* caps are never shorted. A first cut tied the outputs to vcm and cmc to vbcm while in reset: the twelve outputs'
+* common-mode current then flowed into the 25 kOhm vcm divider and lifted vcm 44 mV at tt (design notes). With
+* rst = 0 the CMFB pulls a high output CM down through the sinks, with the input pair off or on (it does not act on
+* the tail).
 * Capacitors: sky130_fd_pr__cap_mim_m3_1 units of 5 x 5 um (53 fF), each its own instance; c0 (top plate) on the
 * cmc side, c1 (bottom plate) on the driven side. Sense 2 units a side (106 fF), refresh 1 unit (53 fF): the sense
 * side is 212 fF against the sinks' gate on cmc.
@@ -21,6 +22,9 @@
 *     Ron at most 8.9 kOhm over 0.3-1.5 V at ss_cold; the standard pair has a dead zone at mid-rail there. With a
 *     refresh unit: 2 Ron C under 1 ns against a 110 ns phase;
 * Junction areas: ad = as = W*0.29u, pd = ps = 2*(W + 0.29u).
+* Ports: outp outn the OTA's outputs; cmc the sinks' gate; vcm, vbcm the references; p1 p1b p2 p2b the clock's
+* phases, which must run for the CMFB to hold the output CM, in reset too: with the clock static one refresh set
+* stays on its phase, cmc gets no refresh and the outputs rise to about 1.65 V (tt, bench startup, late-clock run).
 .subckt cmfb outp outn cmc vcm vbcm p1 p1b p2 p2b vdd vss
 * sense caps
 xcse_p1 cmc outp sky130_fd_pr__cap_mim_m3_1 w=5 l=5

@@ -381,3 +381,71 @@ def read_wrdata(path, n_vectors):
     keep = np.concatenate([[True], dx > 0])
     data = data[keep]
     return data[:, 0], [data[:, 2 * i + 1] for i in range(n_vectors)]
+
+
+def offset_sampled(t, v, freqs, t0, t1):
+    """DC offset of a sampled record together with a ring near the given frequencies: one least-squares fit of
+    an offset plus cos and sin of every frequency to the samples with t0 <= t <= t1, used as they are (a clocked
+    output read once a period, where it holds). Fitting the ring with the offset keeps a slowly decaying ring
+    (the release from reset rings at the passband) from biasing the DC. Returns (dc, [peak amplitude of each
+    frequency]). The window must hold at least 4 samples per fitted term and resolve the frequencies (spaced by
+    at least 1/(t1 - t0)), or the result is undecided and raises."""
+    t, v = _curve(t, v, "t")
+    try:
+        freqs = [float(f) for f in freqs]
+    except (TypeError, ValueError):
+        raise MeasureError(f"bad frequencies {freqs!r}") from None
+    if not freqs or any(not (math.isfinite(f) and f > 0) for f in freqs):
+        raise MeasureError(f"bad frequencies {freqs}")
+    t0, t1 = _number(t0, "t0"), _number(t1, "t1")
+    if not (t[0] <= t0 < t1 <= t[-1]):
+        raise MeasureError(f"window ({t0}, {t1}) outside the record ({t[0]}, {t[-1]})")
+    sel = (t >= t0) & (t <= t1)
+    ts, vs = t[sel], v[sel]
+    if ts.size < 4 * (2 * len(freqs) + 1):
+        raise MeasureError(f"only {ts.size} samples in the window")
+    span = ts.size * float(np.median(np.diff(ts)))
+    fs = sorted(freqs)
+    if any(b - a < 1 / span * (1 - 1e-6) for a, b in zip(fs, fs[1:])):
+        raise MeasureError(f"frequencies {fs} not resolvable in a {span:.3g} s window")
+    cols = [np.ones(ts.size)]
+    for f in freqs:
+        w = 2 * math.pi * f * ts
+        cols += [np.cos(w), np.sin(w)]
+    coef, *_ = np.linalg.lstsq(np.column_stack(cols), vs, rcond=None)
+    return float(coef[0]), [float(math.hypot(coef[1 + 2 * k], coef[2 + 2 * k])) for k in range(len(freqs))]
+
+
+def steady_mean(t, v, t0, t1, tol):
+    """Mean of v over t0 <= t <= t1 (a reference taken where a figure is steady), and its spread (max - min);
+    raises if the spread exceeds tol (not steady: a reference there would move with the instant chosen) or the
+    window holds fewer than 3 samples."""
+    t, v = _curve(t, v, "t")
+    t0, t1, tol = _number(t0, "t0"), _number(t1, "t1"), _number(tol, "tol")
+    if tol <= 0:
+        raise MeasureError("tol must be positive")
+    if not (t[0] <= t0 < t1 <= t[-1]):
+        raise MeasureError(f"window ({t0}, {t1}) outside the record ({t[0]}, {t[-1]})")
+    vs = v[(t >= t0) & (t <= t1)]
+    if vs.size < 3:
+        raise MeasureError(f"only {vs.size} samples in the window")
+    spread = float(vs.max() - vs.min())
+    if spread > tol:
+        raise MeasureError(f"not steady: spread {spread:.4g} over ({t0:.4g}, {t1:.4g}) exceeds {tol:.4g}")
+    return float(np.mean(vs)), spread
+
+
+def peaks(signals):
+    """The largest magnitude of each record: dict name -> array becomes dict name -> max |v| (the peaks of the
+    inner integrators' differential outputs, to set against their swing). Pick the worst with worst(.., 'max')."""
+    if not isinstance(signals, dict) or not signals:
+        raise MeasureError("no records")
+    out = {}
+    for name, v in signals.items():
+        v = np.asarray(v, dtype=float)
+        if v.ndim != 1 or v.size == 0:
+            raise MeasureError(f"{name}: expected a non-empty one-dimensional record")
+        if not np.all(np.isfinite(v)):
+            raise MeasureError(f"{name}: NaN or infinite value")
+        out[name] = float(np.max(np.abs(v)))
+    return out

@@ -331,3 +331,81 @@ def test_entry_time_raises_when_undecided():
         m.entry_time(t, v + 0.1, 0.9, 0.02, 1e-6)            # never inside: ends outside
     with pytest.raises(MeasureError):
         m.entry_time(t[:1], v[:1], 0.9, 0.02, 1e-6)          # garbled (too short)
+
+
+# --- offset with a ring, steady reference, peaks ------------------------------------------------
+
+def ringing_offset(dc, t):
+    """dc plus the release's ring: 4 mV at 261 kHz, decaying with the narrow range's 49 us, and 1 mV steady at
+    255 kHz, read once a 4 MHz period."""
+    return dc + 4e-3 * np.exp(-t / 49e-6) * np.cos(2 * np.pi * 261e3 * t + 0.4) + 1e-3 * np.sin(2 * np.pi * 255e3 * t)
+
+
+@pytest.mark.parametrize("dc", [-7.3e-3, 2.1e-3])
+def test_offset_sampled_dc_beside_a_ring(dc):
+    """The DC back to 1% (so a factor of 2 or a swapped sign shows) over the last 800 of 1,200 periods, with a
+    ring near the centre fitted beside it; a steady tone on a fit frequency comes back to 1e-9."""
+    t = np.arange(1200) * 250e-9
+    v = ringing_offset(dc, t)
+    got, rings = m.offset_sampled(t, v, [255e3, 260e3, 265e3], t[400], t[-1])
+    assert got == pytest.approx(dc, rel=0.01)
+    assert len(rings) == 3 and rings[0] == pytest.approx(1e-3, rel=0.1)
+    steady = dc + 3e-3 * np.cos(2 * np.pi * 260e3 * t - 1.0)
+    got, rings = m.offset_sampled(t, steady, [255e3, 260e3, 265e3], t[400], t[-1])
+    assert got == pytest.approx(dc, abs=1e-9)
+    assert rings[1] == pytest.approx(3e-3, abs=1e-9) and rings[0] < 1e-9 and rings[2] < 1e-9
+
+
+@pytest.mark.parametrize("case", ["nan", "short", "window", "freqs", "unresolved", "length", "order"])
+def test_offset_sampled_raises_on_garbled_input(case):
+    t = np.arange(1200) * 250e-9
+    v = ringing_offset(1e-3, t)
+    args = [t, v, [255e3, 260e3, 265e3], t[400], t[-1]]
+    if case == "nan":
+        args[1] = np.where(t > 200e-6, np.nan, v)
+    elif case == "short":
+        args[0], args[1], args[3], args[4] = t[:10], v[:10], t[0], t[9]
+    elif case == "window":
+        args[4] = t[-1] + 1e-6
+    elif case == "freqs":
+        args[2] = ["x"]
+    elif case == "unresolved":
+        args[3] = t[900]                              # 75 us cannot split 5 kHz
+    elif case == "length":
+        args[1] = v[:-1]
+    elif case == "order":
+        args[0] = t[::-1]
+    with pytest.raises(MeasureError):
+        m.offset_sampled(*args)
+
+
+def test_steady_mean_known_answer_and_unsteady():
+    """A level of -0.40 dB with 0.02 dB of wobble is steady within 0.1 dB and its mean comes back; a ramp of
+    0.3 dB across the window is not."""
+    t = np.arange(200) * 1e-6
+    v = -0.4 + 0.01 * np.sin(2 * np.pi * t / 20e-6)
+    mean, spread = m.steady_mean(t, v, 50e-6, 150e-6, 0.1)
+    assert mean == pytest.approx(-0.4, abs=2e-3) and spread == pytest.approx(0.02, abs=1e-3)
+    with pytest.raises(MeasureError):
+        m.steady_mean(t, -0.4 + 3e3 * t, 50e-6, 150e-6, 0.1)
+    with pytest.raises(MeasureError):
+        m.steady_mean(t, v, 50e-6, 250e-6, 0.1)                       # outside the record
+    with pytest.raises(MeasureError):
+        m.steady_mean(t, np.where(t > 90e-6, np.nan, v), 50e-6, 150e-6, 0.1)
+    with pytest.raises(MeasureError):
+        m.steady_mean(t, v, 50e-6, 51e-6, 0.1)                        # too few samples
+
+
+@pytest.mark.parametrize("order", [("o1", "o2", "o3"), ("o3", "o2", "o1"), ("o2", "o3", "o1")])
+def test_peaks_and_the_largest_in_any_order(order):
+    """Peaks are magnitudes (a negative excursion counts); the largest is found wherever it stands."""
+    records = {"o1": np.array([0.1, -0.3, 0.2]), "o2": np.array([0.5, -0.2]), "o3": np.array([-0.7, 0.6])}
+    got = m.peaks({k: records[k] for k in order})
+    assert got == pytest.approx({"o1": 0.3, "o2": 0.5, "o3": 0.7})
+    assert m.worst(got, "max") == ("o3", pytest.approx(0.7))
+
+
+@pytest.mark.parametrize("bad", [{}, None, {"o1": []}, {"o1": [0.1, float("nan")]}, {"o1": [[0.1, 0.2]]}])
+def test_peaks_raise_on_garbled_input(bad):
+    with pytest.raises(MeasureError):
+        m.peaks(bad)
