@@ -19,7 +19,8 @@ moving error would move the figure with the instant chosen.
     recover_us    from the end of the burst (cycle 120) until the error is back within 0.5 dB of the reference for
                   good (0 if it never left); the 4-cycle window adds up to 15 us of its own
     peak_inner_v  the largest differential peak of the inner integrators I1 to I5 (o1 to o5) over the whole run,
-                  read once a period; the log gives each, a side against the 0.45 V swing, and I6's
+                  read once a period; the log gives each, a side against the 0.45 V swing, and I6's, and
+                  each at 0.5 Vrms (the 20 cycles before the burst)
 
 Figures are printed only after every run succeeded and the reference is steady.
 """
@@ -88,6 +89,10 @@ def main():
     for name, v in sorted(pk.items()) + [("out (I6)", out_pk)]:
         print(f"peak {name}: {v:.3f} V differential, {v / 2:.3f} V a side against {SWING} V"
               + (" (beyond the swing)" if v / 2 > SWING else ""))
+    steady = (t_f >= whole.RESET * whole.T + (B0 - REF_CYCLES) / FREQ) & (t_f <= whole.RESET * whole.T + B0 / FREQ)
+    pre = measure.peaks({f"o{k + 1}": v[steady] for k, v in enumerate(inner + [y_f])})
+    print("peaks at 0.5 Vrms (the 20 cycles before the burst), a side: "
+          + " ".join(f"{('out' if k == 'o6' else k)} {v / 2:.3f}" for k, v in sorted(pre.items())) + f" V against {SWING} V")
     key, worst = measure.worst(pk, "max")
     print(f"largest inner peak: {key}")
     print(f"peak_inner_v = {worst:.3f}")
