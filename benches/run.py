@@ -57,7 +57,8 @@ def ngspice_all(decks):
 # Fingers of one device are in parallel: same model, W, L, gate and body, the same two channel nets (in either
 # order), and MIM units of one capacitor share both plates. merge_parallel() makes each such group one instance
 # with m = mult = N (m multiplies the instance; mult scales the kit's mismatch as for N fingers), with each
-# channel net's junction area and perimeter kept: the same circuit, at a fraction of the device evaluations.
+# channel net's junction area and perimeter kept: the same circuit at nominal, at a fraction of the device
+# evaluations; under mismatch a merged device draws once where its fingers would have drawn N times.
 MOS_MODELS = re.compile(r"^sky130_fd_pr__[np]fet_\w+$")
 MIM_MODELS = re.compile(r"^sky130_fd_pr__cap_mim_m[34]_\d$")
 JUNCTION = ("ad", "as", "pd", "ps")

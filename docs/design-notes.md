@@ -196,3 +196,57 @@ say schematic, extracted or model.
   0.5 fF 0.376 dB, 278.90 kHz; 1 fF 0.255 dB, 279.05 kHz; 2 fF 0.109 dB, 279.33 kHz, rejection 57.1 dB; the
   centre moves by under 0.01 kHz. So the drawn array must keep each T's a and b nets within about 1 fF of each
   other for the notch to stay within its 0.5% window (277.41 to 280.19 kHz) with room for the ratio errors.
+
+## Whole-filter figures carry the solver's error
+- Symptom: the same 800-period run of a 260 kHz tone from reset (narrow range, schematic, the first-cut OTA),
+  held against the ideal-element ladder's run of the same stimulus, gives different answers with the solver's
+  tolerances (a probe bench outside the sign-off, one ngspice run each, the machine full):
+  tt: trtol 25 (the whole-filter set) -0.983 dB, +23.2 deg, 0.65 s a period; trtol 7 (ngspice's default)
+  -0.834 dB, +25.1 deg, 1.12 s; reltol 1e-4 -1.125 dB, +36.4 deg, 3.56 s.
+  ff_cold: trtol 25 -0.141 dB, -6.6 deg, 0.68 s; trtol 7 -0.358 dB, +5.6 deg, 1.10 s; reltol 1e-4 -1.022 dB,
+  +26.1 deg, 3.76 s.
+- Cause: at reltol 1e-3 each period's charge transfer is solved to about 0.1%, and a resonator with a Q near 40
+  keeps what each period leaves over some 200 periods: the tone's amplitude and phase move with the tolerances.
+  The earlier choice of trtol 25 was cleared over 400 periods against the ideal ladder (0.9%), too short a run to
+  show this. The tight runs agree between the corners (-1.0 and -1.1 dB, 26 and 36 deg), the loose ones do not.
+- Fix: open. At reltol 1e-4 a 200-cycle tone run (3,117 periods) takes about 3.2 hours a corner, so CI keeps the
+  whole-filter set (reltol 1e-3, trtol 25, 0.65 s a period) and every whole-filter figure is read with an error
+  of up to 0.9 dB and 30 deg against what tighter tolerances give (signoff/pending, sim-accuracy). Not tried
+  yet: reltol 3e-4, and whether reltol 1e-4 is itself converged (no run at 3e-5).
+
+## OTA swing at 1.62 V (design review D2)
+- Symptom: the OTA's gain at outputs vcm +-0.45 V fell 27 dB under its gain at vcm at ss_hot (9.0 dB at ss_cold)
+  against the 6 dB budget (ota_ac, schematic).
+- Causes met on the way (schematic, ota_ac unless named): (1) after the stacks were resized the bias replicas
+  still had the old finger counts, so the folding sources ran at twice their current (416 uA an OTA, 59 dB):
+  the replicas were resized to the new densities; (2) triode-device generators for vcp and vcn lost swing when
+  hot (27 to 31 dB at ss_hot: the triode's resistance rises with temperature, the folding sources took 0.26 V
+  and left the cascode 0.12 V): replaced by diode-connected cascode replicas standing on taps of the vcm
+  resistor string; (3) taps at vdd/8 gave 6.9 dB at ss_cold (0.207 V on the bottom device against the 0.18 to
+  0.19 V it wants at 1.62 V): taps at 0.115 vdd give 5.7 dB; (4) a replica at half density met the swing row only
+  by taking the gain at vcm to 68.4 dB, under the 70 dB row: rejected; (5) the tap ratio first came from shorter
+  end resistors, which would tie it to the resistors' end and body resistances tracking: now 13 equal units.
+- State: 3.4 / 5.7 / 9.6 / 2.9 dB at tt / ss_cold / ss_hot / ff_cold (ota_ac, schematic): ss_hot stays over the
+  row after three recorded attempts (the row's out_of_reach list); at 1.62 V and 125 C each output stack has
+  0.36 V for two devices and the high output's PMOS cascode falls to gm/gds 27. A two-stage OTA (one device per
+  rail at the output) is the remedy left, not a bias.
+
+## The drawn integrator (layout/integ.tcl)
+- Finger width: the first build was 296 um tall and LVS found every port shorted: the device generator's w is one
+  finger's width and the script passed the total W. Fixed.
+- Wiring channels ended one row above the tail device, leaving its gate and drain open in LVS. Fixed.
+- MIM rules (capm.2b, capm.2b_a, capm.11: bottom plates 1.2 um apart, a capacitor 1.34 um from another net's
+  metal 3): unit pitch 6.5 um with a 0.14 um plate enclosure, 4.3 um exit zones, one shared vss plate under both
+  load capacitors, channels moved outward.
+- Via enclosure (thousands of errors with bare 0.26 um via pads): 0.32 um metal 1 and metal 2 pads. Metal 1
+  minimum area on the unused gate pads of the short switches: pads widened (turning the contacts off moved the
+  channel off the cell's centre).
+- Mirror asymmetry: lp/ln to vss 25.1/28.2 fF, then sp/sn 32.1/36.3 fF, from the bus order; buses reordered so
+  every net has the same distance to the ring, plus two vss shield lines: all mirror pairs within 10% or 2 fF.
+- The integ_gain bench found summing nodes at 0.09 V at ss_hot: the switches' junction leakage at 125 C through
+  its 10 GOhm DC paths; now 10 MOhm from buffered copies of the outputs, which do not load them.
+- Extracted, each finger is its own device (633 kit devices in the filter's sign-off netlist): the benches merge
+  identical parallel fingers and MIM units into one instance each (m = mult = N, each net's junction area kept;
+  177 devices): the same circuit at nominal; under mismatch a merged device draws once, with the kit's
+  1/sqrt(w mult) scaling of N fingers, where the fingers would have drawn N times (benches/run.py,
+  tests/test_merge.py).
