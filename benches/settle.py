@@ -73,6 +73,9 @@ CI_UNITS, CS_UNITS = 37, 15
 STEP_V = 0.5
 VX = STEP_V * CI_UNITS / CS_UNITS                       # differential sample that moves the output by 0.5 V
 TEDGE = 1e-9
+END_GUARD = 1e-9     # the final value is read this long before the early phase's fall crosses 90% of vdd: at ff_cold
+                     # the phase's complement lines and the first of the opening edge already kick the output by
+                     # 0.5 mV (the whole settling band) 0.1 ns before that crossing (settle, ff_cold, extracted)
 TMAX = 0.5e-9         # largest time step: at 0.2 ns the figures move by under 0.1 ns (settle, tt, schematic)
 
 
@@ -171,7 +174,7 @@ def dump(t, vd, rises, falls, d, n):
     are its early phase's crossings (up through vdd/2, down through 90 % of vdd)."""
     t0 = settle_start(d, RESET + IDLE + n)
     t_rise = one_crossing(rises, t0 - 5e-9, t0 + 20e-9, f"rise of the early phase, dump {n}")
-    t_end = one_crossing(falls, t_rise + 50e-9, t_rise + T / 2, f"fall of the early phase, dump {n}")
+    t_end = one_crossing(falls, t_rise + 50e-9, t_rise + T / 2, f"fall of the early phase, dump {n}") - END_GUARD
     v_end = float(np.interp(t_end, t, vd))
     sel = (t >= t_rise - 10e-9) & (t < t_end)
     ts, vs = np.append(t[sel], t_end), np.append(vd[sel], v_end)

@@ -449,3 +449,16 @@ def peaks(signals):
             raise MeasureError(f"{name}: NaN or infinite value")
         out[name] = float(np.max(np.abs(v)))
     return out
+
+
+def mean_between(t, v, t0, t1):
+    """Time-weighted mean of v from t0 to t1 (s); the record must cover [t0, t1] with points inside it."""
+    t, v = _curve(t, v, "t")
+    if not t0 < t1:
+        raise MeasureError(f"empty window {t0:.4g} to {t1:.4g} s")
+    if t[0] > t0 or t[-1] < t1:
+        raise MeasureError(f"the record ({t[0]:.4g} to {t[-1]:.4g} s) does not cover {t0:.4g} to {t1:.4g} s")
+    inside = (t > t0) & (t < t1)
+    ts = np.concatenate([[t0], t[inside], [t1]])
+    vs = np.concatenate([[np.interp(t0, t, v)], v[inside], [np.interp(t1, t, v)]])
+    return _mean(ts, vs)

@@ -409,3 +409,18 @@ def test_peaks_and_the_largest_in_any_order(order):
 def test_peaks_raise_on_garbled_input(bad):
     with pytest.raises(MeasureError):
         m.peaks(bad)
+
+
+def test_mean_between_known_answer_and_refusals():
+    # a square wave of 1 and 3 with its edge at 1.5: mean 2 over 1 to 2, 3 over 1.6 to 2, 1 over 1.0 to 1.4
+    t = np.array([0.0, 1.5, 1.5 + 1e-9, 3.0])
+    v = np.array([1.0, 1.0, 3.0, 3.0])
+    assert m.mean_between(t, v, 1.0, 2.0) == pytest.approx(2.0, rel=1e-6)
+    assert m.mean_between(t, v, 1.6, 2.0) == pytest.approx(3.0)
+    assert m.mean_between(t, v, 1.0, 1.4) == pytest.approx(1.0)
+    assert m.mean_between(t, -v, 1.6, 2.0) == pytest.approx(-3.0)      # the sign is kept
+    for t0, t1 in ((2.0, 1.0), (-1.0, 2.0), (1.0, 3.5)):
+        with pytest.raises(m.MeasureError):
+            m.mean_between(t, v, t0, t1)
+    with pytest.raises(m.MeasureError):
+        m.mean_between(t, np.array([1.0, np.nan, 3.0, 3.0]), 1.0, 2.0)
