@@ -3,8 +3,11 @@ least, and at ss_hot (1.62 V, 125 C), where the OTA's swing collapses.
 
 The whole filter from reset (released at 10 us), narrow range, driven at 260 kHz by 0.5 Vrms differential (the
 interface's largest input) through 1 kOhm a side, for 190 cycles of the tone. From cycle 100 to 120 the amplitude
-doubles, then returns to 0.5 Vrms for 70 cycles. Cycle 100 is 385 us, about 8 envelope time constants (49 us)
-into the ring-up, so the envelope is steady before the burst. The ideal-element ladder runs the same stimulus: it
+doubles, then returns to 0.5 Vrms for 70 cycles. Cycle 100 is 385 us into the ring-up; the envelope itself still
+beats there (the ideal ladder's amplitude falls 0.75 dB over the reference windows, cycles 84 to 100: the ring-up is
+slower than one 49 us envelope time constant), so the reference is taken on the error, which is steady, and the log
+gives the envelope's own move. The burst reaches the output late: its peak there is near cycle 145, about 25
+cycles after the burst ends at the input, so recover_us contains the ladder's own delay. The ideal-element ladder runs the same stimulus: it
 never clips, so the difference between the two is what the transistors and the overload did. Both outputs are read
 once a period (end of p2); their amplitude is fitted over sliding windows of 4 cycles, one window a cycle, the first
 ending at 5 cycles, and the error is 20 log10 (transistors / ideal) of each window.
@@ -84,6 +87,11 @@ def main():
     live = t_f >= whole.RESET * whole.T
     pk = measure.peaks({f"o{k + 1}": v[live] for k, v in enumerate(inner)})
     out_pk = measure.peaks({"out": y_f[live]})["out"]
+    ref_win = (t >= (B0 - REF_CYCLES + WINDOW) / FREQ - half) & (t <= B0 / FREQ + half / 2)
+    print(f"envelope over the reference windows (ideal ladder): {a_i[:n][ref_win][0]:.3f} to {a_i[:n][ref_win][-1]:.3f} V peak")
+    k_pk = int(np.argmax(a_i[:n]))
+    print(f"the burst's output peak: cycle {t[k_pk] * FREQ:.0f} (ideal ladder {a_i[k_pk]:.3f} V, transistors {a_r[k_pk]:.3f} V, "
+          f"error {err[k_pk]:+.3f} dB)")
     print(f"reference error {ref:+.3f} dB (cycles {B0 - REF_CYCLES + WINDOW} to {B0}, spread {spread:.3f} dB "
           f"within {STEADY_DB} dB)")
     for name, v in sorted(pk.items()) + [("out (I6)", out_pk)]:
