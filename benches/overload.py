@@ -7,8 +7,9 @@ doubles, then returns to 0.5 Vrms for 70 cycles. Cycle 100 is 385 us into the ri
 beats there (the ideal ladder's amplitude falls 0.75 dB over the reference windows, cycles 84 to 100: the ring-up is
 slower than one 49 us envelope time constant), so the reference is taken on the error, which is steady, and the log
 gives the envelope's own move. The burst reaches the output late: its peak there is near cycle 145, about 25
-cycles after the burst ends at the input, so recover_us contains the ladder's own delay. The ideal-element ladder runs the same stimulus: it
-never clips, so the difference between the two is what the transistors and the overload did. Both outputs are read
+cycles after the burst ends at the input, so recover_us contains the ladder's own delay. The ideal-element ladder
+runs the same stimulus: it never clips, so the difference between the two is what the transistors and the overload
+did. Both outputs are read
 once a period (end of p2); their amplitude is fitted over sliding windows of 4 cycles, one window a cycle, the first
 ending at 5 cycles, and the error is 20 log10 (transistors / ideal) of each window.
 
