@@ -250,3 +250,55 @@ say schematic, extracted or model.
   177 devices): the same circuit at nominal; under mismatch a merged device draws once, with the kit's
   1/sqrt(w mult) scaling of N fingers, where the fingers would have drawn N times (benches/run.py,
   tests/test_merge.py).
+
+## Crossings outside the four corners (design review D5): run in part
+- Command: `make crossings` (design/crossings.toml: ff_hot_low ff devices, 1.62 V, 125 C, res and cap low;
+  ss_lowrc ss devices, 1.8 V, 27 C, res and cap low; ff_highrc ff devices, 1.8 V, 27 C, res and cap high). It was
+  started at the lowest priority beside a whole sign-off run and stopped during its first crossing; what ran:
+  ff_hot_low: clkgen gap 3.23 ns, gap_max 3.23 ns, order 2.03 ns, width 114.5 ns (met); tgate_ron 399 Ohm (met);
+  ota_ac swing_drop_db 9.20 dB against 6 dB (missed, the same cause as ss_hot: 1.62 V at 125 C);
+  settle, ota_gain and loop ran out of their minutes starved of the machine, idd and startup were stopped.
+  ss_lowrc and ff_highrc were not reached. The crossings stay open in signoff/pending.
+- Fix: none yet for the swing at ff_hot_low (as for ss_hot, a two-stage OTA is the remedy left).
+
+## Late clock after reset (design review D10)
+- Symptom: with the clock held low from power-up through reset and its release, every output common mode sits at
+  1.65 to 1.66 V at tt, up to 760 mV over vdd/2 (startup run 3, schematic).
+- Cause: the CMFB is switched-capacitor; with the clock static no refresh reaches its sense capacitors, cmc drifts
+  and the output-branch sinks turn off.
+- Fix: the interface requires the clock from power-up and during reset (the port text of cells/bpf260.spice and
+  cells/cmfb.spice); the start-up bench's third run shows a late clock recovering: 2.2 us from its start at tt
+  (startup, schematic), own row startup_late_us at every corner.
+
+## Offset bench's input check
+- Symptom: the first two offset samples ran 11 minutes each and then stopped on "the input is not zero" (68 and
+  134 uV).
+- Cause: the check read the input pins, which carry the switches' sampling kickback through 1 kOhm, not the 0 V
+  sources.
+- Fix: no such check; the log prints the pins' mean (1.3 uV at most).
+
+## Overload reference taken before the envelope was steady (design review D8)
+- Symptom: the reference error was taken at cycle 40, three envelope time constants into the ring-up.
+- Fix: the burst runs from cycle 100 to 120 of 190; the reference is the mean error over cycles 84 to 100, which
+  must hold within 0.1 dB or the run fails (the ideal ladder's own envelope still beats by 0.75 dB there, so the
+  error, not the envelope, is what is held steady); the inner integrators' peaks are printed. At ss_cold: 0 us,
+  reference -0.490 dB steady to 0.069 dB, o1, o2, o5 and the output past 0.45 V a side during the burst; at
+  ss_hot: 175.6 us (the output compresses 0.53 dB beyond the reference at the burst's peak, 0.49 V a side)
+  (overload, schematic, a run before the extracted integ). recover_us counts from the input burst's end; the
+  output's peak comes about 26 cycles later (the ladder's delay), which the 150 us includes.
+
+## Settling read in the opening edge's kick
+- Symptom: settle at ff_cold on the extracted integ stopped with "record ends 0.088 ns after settling": I3's wide-
+  range edge step sat 0.49 mV from its final value, flat, for the last 15 ns of the phase.
+- Cause: the final value was read at the early phase's falling crossing of 90% of vdd, and at ff_cold the
+  complement lines and the start of that edge already kick the output by 0.5 mV (the whole 0.1% band) 0.1 ns
+  before it.
+- Fix: the final value is read 1 ns before that crossing. Replayed on the same records (settle, extracted):
+  tt 70.8 ns (76.1 before), ss_cold 78.5 (79.3), ss_hot 79.7 (83.6), ff_cold 57.9 (no figure before).
+
+## Supply-current deck on the unmerged extracted netlist
+- Symptom: the idd deck ran for more than 45 minutes at tt (120 clock periods) in the sign-off run.
+- Cause: a plain deck gets the extracted integ as extracted, every finger its own device, and ngspice's default
+  tolerances.
+- Fix: idd is a command bench on the whole-filter deck (merged fingers, the whole-filter solver set): 1.632 mA at
+  tt in under 3 minutes (idd, extracted integ).
