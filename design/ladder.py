@@ -287,15 +287,22 @@ def effective(units, wide=False):
 WIRE_CENTRE_F = 1.5e-15    # centre: the top plates' metal-4 strap over the array, about 30 um at 0.05 fF/um
 WIRE_BOTTOM_F = 1.0e-15    # per unit, bottom plate (metal 3) to substrate: 26.5 um2 of plate plus its fringe
 WIRE_AB_F = 0.05e-15       # a-leg net to b-leg net of one T, straps 10 um side by side at 5 aF/um
+# Every unit's own plate-to-plate fringe and strap, beside it: 3.2 fF a unit (6% of 53 fF), as the drawn integ's
+# array extracts (Ci: 118.6 fF on 37 units, Cs: 50.3 fF on 15; signoff extract, tt). Ci and Cs carry it in the
+# drawn cell, so the T-networks' legs, drawn alike, carry it too and the ladder's ratios stay as designed.
+WIRE_FRINGE_F = 3.2e-15
 AB_SWEEP_F = (0.0, 0.05e-15, 0.2e-15, 0.5e-15, 1e-15, 2e-15)   # a-to-b coupling of the sensitivity table
 
 
-def effective_wired(units, wide=False, centre_f=WIRE_CENTRE_F, ab_f=WIRE_AB_F):
-    """Ceff in units of a realised path with a parasitic centre_f on its centre and ab_f from a to b (farads)."""
+def effective_wired(units, wide=False, centre_f=WIRE_CENTRE_F, ab_f=WIRE_AB_F, fringe_f=WIRE_FRINGE_F):
+    """Ceff in units of a realised path with a parasitic centre_f on its centre, ab_f from a to b and fringe_f
+    beside each unit (farads)."""
+    k = 1 + fringe_f / unit_farad()
     if "plain" in units:
-        return units["plain"] + ab_f / unit_farad()
-    c = units["c"] + (0 if wide or "s" not in units else units["s"]) + centre_f / unit_farad()
-    return units["a"] * units["b"] / (units["a"] + units["b"] + c) + ab_f / unit_farad()
+        return units["plain"] * k + ab_f / unit_farad()
+    c = (units["c"] + (0 if wide or "s" not in units else units["s"])) * k + centre_f / unit_farad()
+    a, b = units["a"] * k, units["b"] * k
+    return a * b / (a + b + c) + ab_f / unit_farad()
 
 
 def wired(paths, realisations, wide, centre_f=WIRE_CENTRE_F, ab_f=WIRE_AB_F):
@@ -303,8 +310,9 @@ def wired(paths, realisations, wide, centre_f=WIRE_CENTRE_F, ab_f=WIRE_AB_F):
     out = []
     for p in paths:
         u = realisations[p.name]
-        ceff = effective(u, wide) if p.name.startswith("cs") else effective_wired(u, wide, centre_f, ab_f)
-        out.append(dataclasses.replace(p, g=math.copysign(ceff / CI_UNITS, p.g)))
+        k = 1 + WIRE_FRINGE_F / unit_farad()            # Ci carries the fringe too
+        ceff = effective(u, wide) * k if p.name.startswith("cs") else effective_wired(u, wide, centre_f, ab_f)
+        out.append(dataclasses.replace(p, g=math.copysign(ceff / (CI_UNITS * k), p.g)))
     return out
 
 
@@ -465,6 +473,9 @@ def write_tnet(d, path):
             lines.append(f"cwc{p.name}{side} {centre} vss {WIRE_CENTRE_F * 1e15:g}f  ; estimated wire load: centre strap")
             lines.append(f"cwab{p.name}{side} {left} {right} {WIRE_AB_F * 1e15:g}f  ; estimated a-to-b coupling")
             for leg, node in legs:
+                lines.append(f"cwf{p.name}{side}{leg} {centre} {node} {u[leg] * WIRE_FRINGE_F * 1e15:g}f  "
+                             "; estimated plate fringe, as the drawn integ's array")
+            for leg, node in legs:
                 lines.append(f"cwb{p.name}{side}{leg} {node} vss {u[leg] * WIRE_BOTTOM_F * 1e15:g}f  "
                              "; estimated wire load: bottom plates")
     lines.append(f"* {count} unit capacitors; estimated wire loads (cw*): design/ladder.py WIRE_* (design review D9)")
@@ -492,7 +503,8 @@ def main(argv=None):
         fig = figures(wired(d["ideal"][wide], real, wide), wide)
         print(f"{label:13s} " + " ".join(f"{k} {v:.4g}" for k, v in fig.items()))
     print(f"wire loads (estimated, design review D9): centre {WIRE_CENTRE_F * 1e15:.2f} fF a T, bottom plate "
-          f"{WIRE_BOTTOM_F * 1e15:.2f} fF a unit, a-to-b {WIRE_AB_F * 1e15:.2f} fF a path")
+          f"{WIRE_BOTTOM_F * 1e15:.2f} fF a unit, a-to-b {WIRE_AB_F * 1e15:.2f} fF a path, plate fringe "
+          f"{WIRE_FRINGE_F * 1e15:.2f} fF a unit (Ci and Cs too)")
     print("sensitivity to a-to-b coupling (every non-resonator path alike; centre wire load as above):")
     print("  a-b fF  range   centre kHz  ripple dB  notch kHz  bw kHz  rejection dB")
     for ab, rng, fig in sensitivity(d["ideal"], real):

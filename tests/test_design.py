@@ -1,6 +1,7 @@
 """Tests of the design script: the prototype is elliptic, the ladder meets the plan in both ranges, bw doubles
 exactly the paths the plan names (R3), the phase plan holds (R1), and the written files match the design."""
 
+import dataclasses
 import json
 import math
 
@@ -109,9 +110,24 @@ def test_units_read_back_give_the_same_response(built):
 def test_wire_loads_move_ceff_as_their_equations_say():
     u = {"a": 2, "b": 2, "c": 3, "s": 7}
     unit = ladder.unit_farad()
-    assert ladder.effective_wired(u, centre_f=0, ab_f=0) == pytest.approx(ladder.effective(u))
-    assert ladder.effective_wired(u, True, centre_f=0, ab_f=0) == pytest.approx(ladder.effective(u, True))
+    bare = dict(centre_f=0, ab_f=0, fringe_f=0)
+    assert ladder.effective_wired(u, **bare) == pytest.approx(ladder.effective(u))
+    assert ladder.effective_wired(u, True, **bare) == pytest.approx(ladder.effective(u, True))
     # a centre load of one unit adds one unit to the ground leg: 4 / (2 + 2 + 3 + 7 + 1)
-    assert ladder.effective_wired(u, centre_f=unit, ab_f=0) == pytest.approx(4 / 15)
+    assert ladder.effective_wired(u, **dict(bare, centre_f=unit)) == pytest.approx(4 / 15)
     # a-to-b coupling adds straight to Ceff, with its sign (a factor of 2 or a lost term is caught)
-    assert ladder.effective_wired(u, centre_f=0, ab_f=0.5 * unit) == pytest.approx(4 / 14 + 0.5)
+    assert ladder.effective_wired(u, **dict(bare, ab_f=0.5 * unit)) == pytest.approx(4 / 14 + 0.5)
+    # a fringe beside every unit scales every leg, so Ceff scales by the same factor
+    assert ladder.effective_wired(u, **dict(bare, fringe_f=0.1 * unit)) == pytest.approx(1.1 * 4 / 14)
+
+
+def test_fringe_on_every_unit_keeps_the_ladder_as_designed():
+    d = ladder.design()
+    for wide in (False, True):
+        bare = ladder.figures(ladder.quantised(d["ideal"][wide], d["units"], wide), wide)
+        paths = [dataclasses.replace(p, g=math.copysign(ladder.effective_wired(
+                    d["units"][p.name], wide, centre_f=0, ab_f=0) / (ladder.CI_UNITS * (1 + ladder.WIRE_FRINGE_F / ladder.unit_farad())), p.g))
+                 if not p.name.startswith("cs") else p for p in d["ideal"][wide]]
+        fringe = ladder.figures(paths, wide)
+        assert fringe["centre_khz"] == pytest.approx(bare["centre_khz"], abs=1e-3)
+        assert fringe["bw_khz"] == pytest.approx(bare["bw_khz"], rel=1e-6)
