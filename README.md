@@ -22,36 +22,41 @@ rst  ─► shorts each Ci, ties T-network centres to vcm, precharges CMFB caps 
 
 ## Results
 
-Every figure below is from one run of `signoff run signoff/bpf260.toml` on 2026-12-23 (the sign-off run), on
-the schematic (junction areas and estimated wire loads) unless the source says otherwise; the z-domain model and
-the drawn integrator are not built yet, so no figure is from the model or from an extracted layout. Corners: tt
-(1.8 V, 27 C), ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 125 C), ff_cold (1.98 V, -40 C).
+Every figure in the table is from one run of `.ci/run` on a clean clone of this commit's code on 2026-12-24 (the
+CI run; 8 cores), through `signoff run signoff/bpf260.toml`, unless its cell names another run. "Extracted" means
+the drawn integrator's extracted netlist (capacitance, layout/integ.tcl) in all six positions with the other
+blocks (clock generator, bias, bw switches, T-network array) as schematics with junction areas and estimated
+wire loads; "schematic" means every block as schematic; "ideal" the ideal-element ladder. No figure is from the
+z-domain model: it is not built yet. Corners: tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C), ss_hot (1.62 V,
+125 C), ff_cold (1.98 V, -40 C). Every whole-filter figure carries the solver's error (up to 0.9 dB and 30 deg on
+a tone: see Simulation cost).
 
-| row | limit | tt | ss_cold | ss_hot | ff_cold | bench, source | state |
-|---|---|---|---|---|---|---|---|
-| function_tt_db: transistors against the ideal ladder, worst of narrow 260, wide 260, wide 255 kHz | at most 1.5 dB | 0.426 | | | | tone_ideal, schematic | met |
-| sel_narrow_db (own): narrow, 260 over 255 kHz | at least 8 dB | 16.81 | | | | tone_ideal, schematic | met |
-| tone: 260 kHz from reset, 200 cycles, gain over the last 20 | (tone_agree_db needs the model) | +0.589 dB, -92.5 deg | -1.290 dB, -92.1 deg | -0.977 dB, -108.9 deg | no figure: the run needs about 3 hours and is stopped at the bench's 60-minute limit (pending) | tone, schematic | open: model |
-| settle_ns, worst of six positions | at most 100 ns | 39.9 | 51.4 | 59.5 | 34.6 | settle, schematic | met on the schematic; extracted pending |
-| ota_gain_db, worst position | at least 70 dB | 75.37 | 75.89 | 73.83 | 75.04 | ota_gain, schematic | met on the schematic; extracted pending |
-| pm_deg, worst position and phase | at least 60 deg | 64.66 | 65.24 | 67.04 | 62.91 | loop, schematic | met |
-| cm_pm_deg, worst position and phase | at least 45 deg | 89.36 | 90.30 | 90.57 | 89.41 | loop, schematic | met |
-| idd_ma, clocked | at most 3 mA (tt) | 1.608 | | | | idd, schematic | met |
-| startup_us, ramp with rst low | at most 20 us | 11.27 | 13.51 | 11.81 | 11.27 | startup, schematic | met |
-| startup_rst_us (own), ramp in reset, then release | at most 20 us | 0 | 0 | 0 | 0 | startup, schematic | met (settled before the release) |
-| cm_err_mv (own), final output CM against vdd/2 | at most 50 mV | 8.2 | 4.3 | 3.6 | 22.0 | startup, schematic | met |
-| recover_us (own), after a 2x burst | at most 150 us | | 0 (the error against the ideal ladder moved 0.35 dB and never left 0.5 dB of its value before the burst) | | | overload, schematic; `signoff sim ... overload --corner ss_cold` after the measurement fix (the sign-off run's overload gave no figure: design notes) | met |
-| gap_ns / gap_max_ns (own), non-overlap | 2 to 5 ns | 3.14 | 3.09 | 3.92 | 2.60 | clkgen, schematic | met |
-| order_ns (own), early before late | at least 1 ns | 1.96 | 1.90 | 2.45 | 1.61 | clkgen, schematic | met |
-| width_ns (own), shortest phase | at least 110 ns | 114.6 | 114.6 | 113.3 | 115.5 | clkgen, schematic | met |
-| ron_max_ohm (own), switch over vcm +-0.45 V | at most 1500 Ohm | 379 | 1247 | 613 | 227 | tgate_ron, schematic | met |
-| model_ideal_db: design's z-domain response against the ideal ladder | at most 0.1 dB | 0.0077 | | | | model_ideal, ideal elements | met |
-| alias_db (own): gain from n x 4 MHz +-260 kHz | within +-1.5 dB | +0.115 | | | | alias, ideal elements | met (the interface asks the source for 50 dB there) |
-| psrr_db (stretch), 3 mismatch samples | at least 30 dB | 13.66 (33.09, 25.57, 13.66) | | | | psrr, schematic | unmet (stretch: gates nothing) |
-| center, bandwidths, ripples, rejection, notch, dr_db, max_pole_radius | | | | | | model | open: the model is not built (design script, ideal: 259.9 kHz, 6.45 / 12.9 kHz, 0.54 / 0.52 dB, 60.2 dB, 278.8 kHz) |
+<!--TABLE-->
 
-The planted fault (tests/faults/bias_master_ratio.patch, the master bias diode drawn with one finger in four) is
-run by the faults check against idd_ma: caught, idd_ma 5.74 mA with the patch against 1.61 mA without (faults check, tt, schematic).
+Planted faults, run by the faults check of the CI run: bias_master_ratio (the master bias diode with one finger in
+four) against idd_ma, bias_copy (position 6's bias copy at half current) against settle_ns, and in
+signoff/integ.toml layout_cut_net (one via of the drawn integrator left out) against LVS.
+
+## The drawn integrator
+
+![integ layout](docs/integ-layout.png)
+
+`make layout` runs layout/integ.tcl (Magic, the kit's device generators, every size in a parameter block) into
+build/layout/integ.gds; `make layout-png` draws docs/integ-layout.png from it. One integ cell: the folded-cascode
+OTA (common-centroid input pair, interdigitated folding sources and sinks, cross-coupled cascode quads), the CMFB,
+the ten switches, one common-centroid array of Ci and Cs for both sides (8 x 13 units with a ring of shorted
+dummies) and the two 29 x 29 um output load capacitors over the folding sources; a guard ring on every device;
+all 30 ports labelled on metal. `signoff run signoff/integ.toml` (kind analog, tt, ss_hot, ff_cold) ends
+SIGNOFF PASS: zero DRC errors in the kit's KLayout deck and in Magic's full rules, LVS match, integ_gain_db (the
+OTA's DC gain inside the cell, extracted) 77.94 / 74.71 / 79.47 dB at tt / ss_hot / ff_cold, and the fault
+layout_cut_net caught by LVS (CI run). Mirror pairs of nets (outp/outn, sp/sn, fp/fn, lp/ln, rp/rn) are within
+10% or 2 fF of each other to ground and to their neighbours (build/extracted/integ.spice, tt); wiring 2,535 fF.
+
+Area: the integrator 90.5 x 260.2 um = 23,549 um2 (integ.area_um2); six of them 0.141 mm2. The whole filter,
+estimated: six integrators 0.141 mm2; the T-network array, 392 units at the drawn array's 6.5 um pitch with a ring
+of dummies, about 0.022 mm2; the clock generator (68 MOSFETs, 4 resistors) about 0.003 mm2; the bias cell (six
+copies, the vcm string and its 5.4 pF bypass) about 0.010 mm2; wiring between them about 10%: about 0.19 mm2,
+over the architecture's 0.15 mm2 target (signoff/pending, area-budget).
 
 ## Interface
 
@@ -60,10 +65,10 @@ run by the faults check against idd_ma: caught, idd_ma 5.74 mA with the patch ag
 | vdd, vss | 1.62 to 1.98 V single supply |
 | inp, inn | differential input, common mode 0.9 V +-0.1 V, up to 0.5 Vrms differential, each side through 1 kOhm |
 | outp, outn | differential output, common mode vcm, valid at the end of I6's settling phase; 1 pF per side |
-| clk | 4.000 MHz CMOS, duty 50% +-2%, 1 ns edges |
+| clk | 4.000 MHz CMOS, duty 50% +-2%, 1 ns edges; required from power-up and during reset (the CMFB is switched-capacitor: with the clock held, the common modes drift to about 1.65 V; a late clock recovers them within startup_late_us) |
 | iref | 10 uA into the pin |
 | bw | static: 0 narrow, 1 wide |
-| rst | static: 1 holds every state at zero and every common mode at vcm; 0 runs |
+| rst | static: 1 holds every state at zero and every common mode at vcm, with the clock running; 0 runs |
 
 **Input band limit.** The input is sampled at 4.000 MHz, so a component within 20 kHz of n x 4 MHz +-260 kHz
 (3.74, 4.26, 7.74, 8.26 MHz, ...) lands inside the passband and passes at the passband gain: +0.115 dB at each
@@ -85,7 +90,11 @@ numpy, scipy, matplotlib, pytest) and runs `make test`. The last line of `signof
 **SIGNOFF PASS** is signed off. SIGNOFF OPEN means that every failure stands in `signoff/pending` with its reason;
 this design is not signed off yet.
 
-Other targets: `make design` (the design script alone), `make gmid` (the gm/ID tables, ngspice sweeps at tt).
+`make` runs the benches side by side, one a core, and prints its wall time (not timed yet on this design). Other
+targets: `make design` (the design script alone), `make gmid` (the gm/ID tables, ngspice sweeps at tt), `make
+layout` and `make layout-png` (the drawn integrator and its picture), `make crossings` (each block's shortest
+bench at three crossings outside the four corners, design/crossings.toml; not in CI), `make psrr` (the stretch
+row psrr_db, design/psrr.toml; not in CI). Magic is needed for the layout.
 
 ## Layout of the project
 
@@ -94,11 +103,15 @@ Other targets: `make design` (the design script alone), `make gmid` (the gm/ID t
   `gmid/*.csv`) that every cell cites for its sizes.
 - `cells/`: one block a file, hand-written SPICE with the reason for each size beside the device: ota, cmfb,
   tgate, clkgen, bias, bwsel, integ, tnet (generated), bpf260 (top).
+- `layout/`: `integ.tcl`, the drawn integrator's Magic script, and `png.py`, its picture.
 - `benches/`: plain ngspice decks and Python command benches; `ideal_ladder.py` is the ideal-element switched
   ladder the transistor runs are held to.
-- `model/`: the measurement functions (`measure.py`); the z-domain model comes later.
-- `signoff/`: `bpf260.limits.toml` (the specification's rows, locked), `bpf260.toml` (cells, benches, the
-  project's own rows, the planted fault) and `pending` (what is not met or not built yet).
+- `model/`: the measurement functions (`measure.py`); the z-domain model comes later. `benches/run.py` merges the
+  extracted netlist's parallel fingers (exact at nominal; tests/test_merge.py).
+- `signoff/`: `bpf260.limits.toml` (the specification's rows, locked), `bpf260.toml` (cells, the drawn integ,
+  benches, the project's own rows, the planted faults), `integ.toml` (the drawn integrator's own sign-off) and
+  `pending` (what is not met or not built yet). `design/crossings.toml` and `design/psrr.toml` add corners and a
+  bench to it outside CI.
 - `tests/`: pytest tests; `tests/faults/`: planted faults (patches applied to a copy).
 - `docs/`: `review.md` (the review table), `design-notes.md` (each design failure: symptom, cause, fix).
 
