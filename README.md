@@ -117,19 +117,20 @@ row psrr_db, design/psrr.toml; not in CI). Magic is needed for the layout.
 
 ## Simulation cost
 
-Measured, not met: the architecture budgets the whole filter at 0.25 s of ngspice a clock period on one core
-(design review R10). The first cut took 3.07 s a period (a 120-period probe from reset, tt, schematic, 766
-MOSFETs, ngspice's default tolerances). With the CMFB and the clock generator cut to 506 MOSFETs and wider
-tolerances on the whole-filter decks (chosen against the ideal ladder: the design notes give the runs), a
-200-cycle tone run (3,117 periods) takes 0.55 to 0.58 s a period at tt (tone_ideal, both ranges side by side,
-4 to 6 other runs on the machine) and 0.75 s a period at tt with the machine full (tone in the sign-off run,
-8 cores busy); ff_cold is the slowest corner: 3.7 s a period over the first 12 periods, 20 Newton iterations a time
-point against 6 at tt (a 12-period run of the tone deck with rusage, ff_cold, schematic); its tone run is stopped at
-the bench's 60-minute limit and gives no figure yet. The budget stays open in signoff/pending (sim-cost).
+Not met: the architecture budgets the whole filter at 0.25 s of ngspice a clock period on one core (design review
+R10). With the clock generator's NMOS at L 0.18 (the cold-convergence fix: design notes) and the whole-filter
+solver set (reltol 1e-3, trtol 25, abstol 0.1 nA, vntol 10 uV), an 800-period tone run from reset took 0.65 s a
+period at tt and 0.68 s at ff_cold (schematic, the machine full; ff_cold took 7.7 s a period before the fix, over
+the first 64 periods). In CI's sign-off run the extracted integ's 200-cycle tone runs (3,117 periods) take about
+<!--TONE--> (the CI run). ngspice's default trtol costs 1.7 times as much, reltol 1e-4 5.5 times, and KLU was
+slower still (design notes).
 
-CI wall time: the sign-off run above took 67 minutes on 8 cores (spec 64 min, the fault 2 min), with the ff_cold
-tone run cut off at 60 minutes, as the tone bench's `minutes` now does: within the 120-minute CI limit and well
-over its 30-minute aim. A later `.ci/run` on a clean clone gave the same figures for every bench it finished
-(all but tone at ff_cold and the fault) and was stopped after 80 minutes, before its verdict. signoff runs the corners and samples side by side, so on 2 cores the
-whole-filter runs (tone at four corners, tone_ideal's two, psrr's three samples, startup, overload) queue: about
-5 hours, over the limit. Cutting that cost is open (sim-cost in signoff/pending).
+Those tolerances cost accuracy: the same 800-period tone moves by up to 0.9 dB and 30 deg between the set above
+and reltol 1e-4 (design notes, whole-filter figures carry the solver's error), so every whole-filter figure in
+the table is read with that error; a tighter set would take a 200-cycle tone run to about 3 hours a corner. Both
+stay open in signoff/pending (sim-cost, sim-accuracy).
+
+CI: <!--CI-->. The whole-filter runs in it (tone at four corners, tone_ideal's two ranges, overload at two corners,
+offset's five samples, startup's three runs at four corners, idd) come to about 33,000 clock periods: on 2 cores
+they would take several hours, over CI's limit. psrr (6,000 periods) is left out of CI for that reason and for its
+accuracy (design/psrr.toml).
