@@ -311,16 +311,16 @@ def loop_control(k, ph, f_start=1e3, gain=False):
     return c
 
 
-def settled_states(work, text, header, netlist, vdd):
+def settled_states(work, text, header, netlist, vdd, cases=CASES):
     """Run the clocked transients (one deck a group and range, side by side); return {(g, bw): frozen state}."""
     if sorted(k for group in GROUPS for k in group) != list(positions.POSITIONS):
         raise RunError(f"the decks' groups {GROUPS} do not hold every position once")
     decks = []
-    for g, bw in CASES:
+    for g, bw in cases:
         deck = work / f"loop_tran_{g + 1}{tag(bw)}.sp"
         deck.write_text(tran_deck(text, header, netlist, GROUPS[g], bw))
         decks.append(deck)
-    return {case: frozen_state(log, vdd, GROUPS[case[0]]) for log, case in zip(ngspice_all(decks), CASES)}
+    return {case: frozen_state(log, vdd, GROUPS[case[0]]) for log, case in zip(ngspice_all(decks), cases)}
 
 
 def signoff_files():
