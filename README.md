@@ -22,20 +22,52 @@ rst  ─► shorts each Ci, ties T-network centres to vcm, precharges CMFB caps 
 
 ## Results
 
-Every figure in the table is from one run of `.ci/run` on a clean clone of this commit's code on 2026-12-24 (the
-CI run; 8 cores), through `signoff run signoff/bpf260.toml`, unless its cell names another run. "Extracted" means
-the drawn integrator's extracted netlist (capacitance, layout/integ.tcl) in all six positions with the other
-blocks (clock generator, bias, bw switches, T-network array) as schematics with junction areas and estimated
-wire loads; "schematic" means every block as schematic; "ideal" the ideal-element ladder. No figure is from the
-z-domain model: it is not built yet. Corners: tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C), ss_hot (1.62 V,
-125 C), ff_cold (1.98 V, -40 C). Every whole-filter figure carries the solver's error (up to 0.9 dB and 30 deg on
-a tone: see Simulation cost).
+Each figure names its run and says extracted (the drawn integrator's extracted netlist, capacitance, in all six
+positions, with the clock generator, bias, bw switches and T-network array as schematics with junction areas
+and estimated wire loads), schematic (every block as schematic) or ideal (the ideal-element ladder). No figure is
+from the z-domain model: it is not built yet. Corners: tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C), ss_hot
+(1.62 V, 125 C), ff_cold (1.98 V, -40 C). Every whole-filter figure carries the solver's error (up to 0.9 dB and
+30 deg on a tone: see Simulation cost).
 
-<!--TABLE-->
+Runs named in the table: **CI run**: `.ci/run` on a clean clone of commit 3e37674 (2026-12-24 04:15, 8 cores),
+whose circuit is this commit's; it gave no verdict (its settle stopped at 20 minutes, and it outran the session:
+the bench minutes and CI's load were changed after it, see Simulation cost), so each figure of it is quoted
+from its bench's log. **Replay**: the settle records of a sign-off run of the same circuit (02:53) measured again
+by this commit's settle bench (the 1 ns end guard). **sim**: `signoff sim signoff/bpf260.toml BENCH --corner C`
+on this commit. **Block run**: the ota_ac and overload runs of the OTA and bench work (schematic, this OTA).
 
-Planted faults, run by the faults check of the CI run: bias_master_ratio (the master bias diode with one finger in
-four) against idd_ma, bias_copy (position 6's bias copy at half current) against settle_ns, and in
-signoff/integ.toml layout_cut_net (one via of the drawn integrator left out) against LVS.
+| row | limit | tt | ss_cold | ss_hot | ff_cold | bench, source, run | state |
+|---|---|---|---|---|---|---|---|
+| function_tt_db: transistors against the ideal ladder, worst of narrow 260, wide 260, wide 255 kHz | at most 1.5 dB | <!--FT--> | | | | tone_ideal, extracted, CI run | <!--FTS--> |
+| sel_narrow_db (own): narrow, 260 over 255 kHz | at least 8 dB | <!--SEL--> | | | | tone_ideal, extracted, CI run | <!--SELS--> |
+| tone: 260 kHz from reset, 200 cycles, gain and phase over the last 20 (tone_agree_db and phase_err_deg need the model) | | <!--T1--> | <!--T2--> | <!--T3--> | <!--T4--> | tone, extracted, CI run | open: model |
+| settle_ns, worst of six positions, both ranges, steps about vcm and to the swing's edges | at most 100 ns | 70.8 | 78.5 | 79.7 | 57.9 | settle, extracted, replay | met |
+| ota_gain_db, worst position | at least 70 dB | 76.56 | 77.28 | 71.04 | 79.14 | ota_gain, extracted, CI run (both ranges; the narrow range alone gave 76.564 at tt, sim) | met |
+| pm_deg, worst position, phase and range | at least 60 deg | 66.36 | 67.52 | 68.26 | 65.66 | loop, extracted, CI run | met (65 deg budget met) |
+| cm_pm_deg, worst position, phase and range | at least 45 deg | 91.57 | 92.70 | 92.81 | 91.52 | loop, extracted, CI run | met |
+| idd_ma, clocked | at most 3 mA (tt) | 1.632 | | | | idd, extracted, CI run | met |
+| startup_us, ramp with rst low | at most 20 us | 11.22 | 13.39 | 11.90 | 10.91 | startup, extracted, CI run | met |
+| startup_rst_us (own), ramp in reset, then release | at most 20 us | 0 | 0 | 0 | 0 | startup, extracted, CI run | met (settled before the release) |
+| startup_late_us (own), clock held low until 5 us after the release | at most 20 us | 3.31 | 4.85 | 4.34 | 2.09 | startup, extracted, CI run | met |
+| cm_err_mv (own), final output CM against vdd/2, three runs | at most 50 mV | 8.47 | 4.67 | 4.90 | 12.38 | startup, extracted, CI run | met |
+| offset_mv (own), 5 mismatch samples, untrimmed | at most 20 mV | 4.18 worst (0.08 to 4.18, sigma 1.72) | | | | offset (600 periods), extracted, sim | met |
+| recover_us (own), after a 2x burst | at most 150 us | | <!--REC--> | 175.6 (outside CI) | | overload; ss_cold extracted, CI run; ss_hot schematic, block run | ss_cold <!--RECS-->; ss_hot missed (pending) |
+| swing_drop_db (own), gain at vcm +-0.45 V against vcm | at most 6 dB | 3.43 | 5.72 | 9.60 | 2.85 | ota_ac, schematic, block run | missed at ss_hot after three recorded attempts (pending) |
+| gap_ns / gap_max_ns (own), non-overlap | 2 to 5 ns | 3.26 | 3.18 | 4.04 | 2.72 | clkgen, schematic, CI run | met |
+| order_ns (own), early before late | at least 1 ns | 2.03 | 1.96 | 2.53 | 1.69 | clkgen, schematic, CI run | met |
+| width_ns (own), shortest phase | at least 110 ns | 114.4 | 114.4 | 113.1 | 115.3 | clkgen, schematic, CI run | met |
+| ron_max_ohm (own), switch over vcm +-0.45 V | at most 1500 Ohm | 379 | 1247 | 613 | 227 | tgate_ron, schematic, CI run | met |
+| model_ideal_db: design's z-domain response against the ideal ladder | at most 0.1 dB | 0.0077 | | | | model_ideal, ideal elements, CI run | met |
+| alias_db (own): gain from n x 4 MHz +-260 kHz | within +-1.5 dB | +0.115 | | | | alias, ideal elements, CI run | met (the interface asks the source for 50 dB there) |
+| integ_gain_db (signoff/integ.toml): OTA gain inside the drawn cell | at least 70 dB | 77.94 | | 74.71 | 79.47 | integ_gain, extracted, `signoff run signoff/integ.toml` of 02:21 on this layout | met; SIGNOFF PASS |
+| psrr_db (stretch) | at least 30 dB | | | | | psrr: outside CI (design/psrr.toml) | not run on this design (pending) |
+| center, bandwidths, ripples, rejection, notch, dr_db, max_pole_radius | | | | | | model | open: the model is not built (design script, unit counts: 259.9 kHz, 6.45 / 12.9 kHz, 0.54 / 0.53 dB, 60.2 dB, 278.8 kHz) |
+
+Planted faults: bias_master_ratio (the master bias diode with one finger in four) against idd_ma, in CI;
+layout_cut_net (one via of the drawn integrator left out) against LVS in signoff/integ.toml, in CI (caught in the
+integ sign-off run of 02:21); bias_copy (position 6's bias copy at half current) against settle_ns: caught in a
+run outside CI (settle 117.05 ns at ss_hot, extracted, before the bench's 1 ns end guard) and left out of CI for
+its time (signoff/pending).
 
 ## The drawn integrator
 
@@ -49,7 +81,7 @@ dummies) and the two 29 x 29 um output load capacitors over the folding sources;
 all 30 ports labelled on metal. `signoff run signoff/integ.toml` (kind analog, tt, ss_hot, ff_cold) ends
 SIGNOFF PASS: zero DRC errors in the kit's KLayout deck and in Magic's full rules, LVS match, integ_gain_db (the
 OTA's DC gain inside the cell, extracted) 77.94 / 74.71 / 79.47 dB at tt / ss_hot / ff_cold, and the fault
-layout_cut_net caught by LVS (CI run). Mirror pairs of nets (outp/outn, sp/sn, fp/fn, lp/ln, rp/rn) are within
+layout_cut_net caught by LVS (`signoff run signoff/integ.toml`, 02:21, this layout). Mirror pairs of nets (outp/outn, sp/sn, fp/fn, lp/ln, rp/rn) are within
 10% or 2 fF of each other to ground and to their neighbours (build/extracted/integ.spice, tt); wiring 2,535 fF.
 
 Area: the integrator 90.5 x 260.2 um = 23,549 um2 (integ.area_um2); six of them 0.141 mm2. The whole filter,
@@ -130,7 +162,11 @@ and reltol 1e-4 (design notes, whole-filter figures carry the solver's error), s
 the table is read with that error; a tighter set would take a 200-cycle tone run to about 3 hours a corner. Both
 stay open in signoff/pending (sim-cost, sim-accuracy).
 
-CI: <!--CI-->. The whole-filter runs in it (tone at four corners, tone_ideal's two ranges, overload at two corners,
-offset's five samples, startup's three runs at four corners, idd) come to about 33,000 clock periods: on 2 cores
-they would take several hours, over CI's limit. psrr (6,000 periods) is left out of CI for that reason and for its
-accuracy (design/psrr.toml).
+CI: not measured on this commit. The `.ci/run` of 04:15 on a clean clone (the CI run above) was still running
+after 75 minutes, with its tone runs at 70 minutes and more each beside the rest; its settle bench stopped at its
+20 minutes. After it: settle, ota_gain, loop and offset got 45 minutes and tone 110; ota_gain runs the narrow
+range only (the DC gain is the same in both), offset 600 periods, recover_us at ss_cold only, and the bias_copy
+fault and psrr left CI (signoff/pending says so). The estimate for this commit is 90 to 110 minutes on 8 cores:
+over the 30-minute aim and near CI's 120-minute limit. The whole-filter runs (tone at four corners, tone_ideal's
+two ranges, overload at ss_cold, offset's five samples, startup's three runs at four corners, idd) come to about
+27,000 clock periods: on 2 cores they would take several hours, over CI's limit.
