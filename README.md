@@ -41,7 +41,7 @@ on this commit. **Block run**: the ota_ac and overload runs of the OTA and bench
 | function_tt_db: transistors against the ideal ladder, worst of narrow 260, wide 260, wide 255 kHz | at most 1.5 dB | <!--FT--> | | | | tone_ideal, extracted, CI run | <!--FTS--> |
 | sel_narrow_db (own): narrow, 260 over 255 kHz | at least 8 dB | <!--SEL--> | | | | tone_ideal, extracted, CI run | <!--SELS--> |
 | tone: 260 kHz from reset, 200 cycles, gain and phase over the last 20 (tone_agree_db and phase_err_deg need the model) | | <!--T1--> | <!--T2--> | <!--T3--> | <!--T4--> | tone, extracted, CI run | open: model |
-| settle_ns, worst of six positions, both ranges, steps about vcm and to the swing's edges | at most 100 ns | 70.8 | 78.5 | 79.7 | 57.9 | settle, extracted, replay | met |
+| settle_ns, worst of six positions, steps about vcm and to the swing's edges | at most 100 ns | 70.8 | 78.5 | 79.7 | 57.9 | settle, extracted, replay, both ranges (CI now runs the narrow range: 70.8 / 78.5 / 79.3 / 57.9) | met |
 | ota_gain_db, worst position | at least 70 dB | 76.56 | 77.28 | 71.04 | 79.14 | ota_gain, extracted, CI run (both ranges; the narrow range alone gave 76.564 at tt, sim) | met |
 | pm_deg, worst position, phase and range | at least 60 deg | 66.36 | 67.52 | 68.26 | 65.66 | loop, extracted, CI run | met (65 deg budget met) |
 | cm_pm_deg, worst position, phase and range | at least 45 deg | 91.57 | 92.70 | 92.81 | 91.52 | loop, extracted, CI run | met |
@@ -164,8 +164,8 @@ stay open in signoff/pending (sim-cost, sim-accuracy).
 
 CI: not measured on this commit. The `.ci/run` of 04:15 on a clean clone (the CI run above) was still running
 after 75 minutes, with its tone runs at 70 minutes and more each beside the rest; its settle bench stopped at its
-20 minutes. After it: settle, ota_gain, loop and offset got 45 minutes and tone 110; ota_gain runs the narrow
-range only (the DC gain is the same in both), offset 600 periods, recover_us at ss_cold only, and the bias_copy
+20 minutes. After it: settle, ota_gain, loop and offset got 45 minutes and tone 110; settle and ota_gain run the
+narrow range only (both ranges gave the same figures within 0.4 ns and 0.001 dB; loop keeps both), offset 600 periods, recover_us at ss_cold only, and the bias_copy
 fault and psrr left CI (signoff/pending says so). The estimate for this commit is 90 to 110 minutes on 8 cores:
 over the 30-minute aim and near CI's 120-minute limit. The whole-filter runs (tone at four corners, tone_ideal's
 two ranges, overload at ss_cold, offset's five samples, startup's three runs at four corners, idd) come to about

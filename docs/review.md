@@ -29,7 +29,7 @@ schematic or extracted (the drawn integrator in all six positions) for each figu
 | D3 no transistor figure sees mismatch | own row offset_mv, 5 fixed-seed samples at tt (offset, now 600 periods for CI's time); psrr trace | offset met: 0.07 to 1.70 mV against 20 mV (offset, 1,200-period version, schematic; the extracted figures in the README); the psrr trace is not done: psrr is out of CI (design/psrr.toml) and its 13.7 dB sample is not traced (pending, psrr-stretch) |
 | D4 main job runs its benches one after another | `make`: a make target per bench, run side by side on the machine's cores, wall time printed | built; its wall time on this design is not measured yet |
 | D5 crossings unrun | `make crossings` (design/crossings.toml: ff 125 C 1.62 V; ss with low res and cap; ff with high res and cap) | run in part: at ff_hot_low clkgen and tgate_ron met, swing_drop_db 9.2 dB missed (the D2 cause); the rest not run (design notes, crossings; pending) |
-| D6 stability shown for the narrow range only | loop and settle run both ranges' loads and print the worst; ota_gain ran both and found the DC gain the same within 0.001 dB, so it now runs the narrow range only (CI's time) | met: pm_deg 66.4 / 67.5 / 68.3 / 65.7 deg at tt / ss_cold / ss_hot / ff_cold, cm_pm_deg 91.5 deg least (loop, extracted, sign-off run of 02:53); the worst hold phase is I4 |
+| D6 stability shown for the narrow range only | loop runs both ranges' loads and prints the worst; settle and ota_gain ran both and found the same worst within 0.4 ns and 0.001 dB at every corner (settle replay, ota_gain CI run), so for CI's time they now run the narrow range only | met: pm_deg 66.4 / 67.5 / 68.3 / 65.7 deg at tt / ss_cold / ss_hot / ff_cold, cm_pm_deg 91.5 deg least (loop, extracted, sign-off run of 02:53); the worst hold phase is I4 |
 | D7 settling measured where it is easiest | settle: steps about vcm and out to vcm +-0.45 V a side and back, both edges, worst reported | met: settle_ns 70.8 / 78.5 / 79.7 / 57.9 ns, the edge steps the slower (settle, extracted, replayed with the 1 ns end guard on the sign-off run's records) |
 | D8 overload moves its own reference | overload: burst at cycles 100 to 120 of 190, reference over the 16 cycles before it, held steady within 0.1 dB; inner peaks printed; recover_us at ss_cold in CI, at ss_hot outside it | built: ss_cold 0 us (met), ss_hot 175.6 us (missed, D2; pending) (overload, schematic) |
 | D9 T-networks carry no parasitics | estimated wire loads in the generated tnet (centre, bottom plates, a-to-b, and the plate fringe the drawn array extracts); the design script's table against a-to-b coupling | met: the table in the design notes (notch 278.76 kHz at 0 fF to 279.30 kHz at 2 fF a path; keep a-to-b under about 1 fF); the model's T-network term comes with the model |
