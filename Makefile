@@ -6,6 +6,7 @@
 #   make design   the design script alone (writes cells/tnet.spice and design/units.json, prints the design)
 #   make gmid     the gm/ID tables (design/gmid/*.csv) from ngspice sweeps at tt
 #   make crossings  each block's shortest bench at three crossings outside the four corners (not in CI)
+#   make tone     the tone runs at the four corners (not in CI: design/tone.toml)
 #   make psrr     the stretch row psrr_db, 3 mismatch samples at tt (not in CI: design/psrr.toml)
 #   make layout   the drawn integrator from its script (layout/integ.tcl, Magic) into build/layout/integ.gds
 #   make layout-png   docs/integ-layout.png from that GDS ($PYTHON_EXE: a Python with the klayout module)
@@ -17,9 +18,9 @@ PY      := .venv/bin/python
 JOBS    := $(shell nproc)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 # the whole-filter and block benches run at tt by the main job, in this order
-TT_BENCHES := model_ideal alias clkgen tgate_ron ota_ac settle ota_gain loop idd startup offset tone_ideal tone overload
+TT_BENCHES := model_ideal alias clkgen tgate_ron ota_ac settle ota_gain loop idd startup offset tone_ideal overload
 
-.PHONY: all main design design-build crossings psrr gmid test venv clean layout layout-png
+.PHONY: all main design design-build crossings tone psrr gmid test venv clean layout layout-png
 
 MAGIC     := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 PYTHON_EXE ?= python3
@@ -71,6 +72,10 @@ crossings: design
 cross-%:
 	@signoff sim design/crossings.toml $* --corner $(CORNER) > build/crossings/$*.$(CORNER).log 2>&1 \
 	  || { echo "   $* at $(CORNER) FAILED"; exit 1; }
+
+# The tone runs at the four corners, outside CI (design/tone.toml says why)
+tone: design layout
+	@for c in tt ss_cold ss_hot ff_cold; do signoff sim design/tone.toml tone --corner $$c || exit 1; done
 
 # The stretch row psrr_db, outside CI (design/psrr.toml says why): 3 mismatch samples at tt
 psrr: design layout
