@@ -40,7 +40,7 @@ on this commit. **Block run**: the ota_ac and overload runs of the OTA and bench
 |---|---|---|---|---|---|---|---|
 | function_tt_db: transistors against the ideal ladder, worst of narrow 260, wide 260, wide 255 kHz | at most 1.5 dB | <!--FT--> | | | | tone_ideal, extracted, CI run | <!--FTS--> |
 | sel_narrow_db (own): narrow, 260 over 255 kHz | at least 8 dB | <!--SEL--> | | | | tone_ideal, extracted, CI run | <!--SELS--> |
-| tone: 260 kHz from reset, 200 cycles, gain and phase over the last 20 (tone_agree_db and phase_err_deg need the model) | | <!--T1--> | <!--T2--> | <!--T3--> | <!--T4--> | tone, extracted, CI run | open: model |
+| tone: 260 kHz from reset, 200 cycles, gain and phase over the last 20 (tone_agree_db and phase_err_deg need the model) | | | | | | tone, extracted: outside CI (make tone); the CI run's four tone runs were still running after 80 minutes | open: model; no figure on this design yet |
 | settle_ns, worst of six positions, steps about vcm and to the swing's edges | at most 100 ns | 70.8 | 78.5 | 79.7 | 57.9 | settle, extracted, replay, both ranges (CI now runs the narrow range: 70.8 / 78.5 / 79.3 / 57.9) | met |
 | ota_gain_db, worst position | at least 70 dB | 76.56 | 77.28 | 71.04 | 79.14 | ota_gain, extracted, CI run (both ranges; the narrow range alone gave 76.564 at tt, sim) | met |
 | pm_deg, worst position, phase and range | at least 60 deg | 66.36 | 67.52 | 68.26 | 65.66 | loop, extracted, CI run | met (65 deg budget met) |
@@ -125,7 +125,8 @@ this design is not signed off yet.
 `make` runs the benches side by side, one a core, and prints its wall time (not timed yet on this design). Other
 targets: `make design` (the design script alone), `make gmid` (the gm/ID tables, ngspice sweeps at tt), `make
 layout` and `make layout-png` (the drawn integrator and its picture), `make crossings` (each block's shortest
-bench at three crossings outside the four corners, design/crossings.toml; not in CI), `make psrr` (the stretch
+bench at three crossings outside the four corners, design/crossings.toml; not in CI), `make tone` (the tone runs
+at the four corners, design/tone.toml; not in CI), `make psrr` (the stretch
 row psrr_db, design/psrr.toml; not in CI). Magic is needed for the layout.
 
 ## Layout of the project
@@ -142,8 +143,8 @@ row psrr_db, design/psrr.toml; not in CI). Magic is needed for the layout.
   extracted netlist's parallel fingers (exact at nominal; tests/test_merge.py).
 - `signoff/`: `bpf260.limits.toml` (the specification's rows, locked), `bpf260.toml` (cells, the drawn integ,
   benches, the project's own rows, the planted faults), `integ.toml` (the drawn integrator's own sign-off) and
-  `pending` (what is not met or not built yet). `design/crossings.toml` and `design/psrr.toml` add corners and a
-  bench to it outside CI.
+  `pending` (what is not met or not built yet). `design/crossings.toml`, `design/tone.toml` and `design/psrr.toml` add
+  corners or a bench to it outside CI.
 - `tests/`: pytest tests; `tests/faults/`: planted faults (patches applied to a copy).
 - `docs/`: `review.md` (the review table), `design-notes.md` (each design failure: symptom, cause, fix).
 
@@ -153,8 +154,8 @@ Not met: the architecture budgets the whole filter at 0.25 s of ngspice a clock 
 R10). With the clock generator's NMOS at L 0.18 (the cold-convergence fix: design notes) and the whole-filter
 solver set (reltol 1e-3, trtol 25, abstol 0.1 nA, vntol 10 uV), an 800-period tone run from reset took 0.65 s a
 period at tt and 0.68 s at ff_cold (schematic, the machine full; ff_cold took 7.7 s a period before the fix, over
-the first 64 periods). In CI's sign-off run the extracted integ's 200-cycle tone runs (3,117 periods) take about
-<!--TONE--> (the CI run). ngspice's default trtol costs 1.7 times as much, reltol 1e-4 5.5 times, and KLU was
+the first 64 periods). In the CI run the extracted filter's 200-cycle tone runs (3,117 periods) were still running after 80 minutes each
+beside the other benches (1.5 s a period or more). ngspice's default trtol costs 1.7 times as much, reltol 1e-4 5.5 times, and KLU was
 slower still (design notes).
 
 Those tolerances cost accuracy: the same 800-period tone moves by up to 0.9 dB and 30 deg between the set above
@@ -164,9 +165,9 @@ stay open in signoff/pending (sim-cost, sim-accuracy).
 
 CI: not measured on this commit. The `.ci/run` of 04:15 on a clean clone (the CI run above) was still running
 after 75 minutes, with its tone runs at 70 minutes and more each beside the rest; its settle bench stopped at its
-20 minutes. After it: settle, ota_gain, loop and offset got 45 minutes and tone 110; settle and ota_gain run the
+20 minutes. After it: the tone bench left CI (design/tone.toml, `make tone`; its rows need the model and stand
+pending either way), settle, ota_gain, loop and offset got 45 minutes; settle and ota_gain run the
 narrow range only (both ranges gave the same figures within 0.4 ns and 0.001 dB; loop keeps both), offset 600 periods, recover_us at ss_cold only, and the bias_copy
-fault and psrr left CI (signoff/pending says so). The estimate for this commit is 90 to 110 minutes on 8 cores:
-over the 30-minute aim and near CI's 120-minute limit. The whole-filter runs (tone at four corners, tone_ideal's
-two ranges, overload at ss_cold, offset's five samples, startup's three runs at four corners, idd) come to about
-27,000 clock periods: on 2 cores they would take several hours, over CI's limit.
+fault and psrr left CI (signoff/pending says so). The estimate for this commit is 80 to 95 minutes on 8 cores:
+over the 30-minute aim and near CI's 120-minute limit. The whole-filter runs in CI (tone_ideal's two ranges, overload at ss_cold, offset's five samples, startup's three
+runs at four corners, idd) come to about 14,000 clock periods: on 2 cores they would take several hours, over CI's limit.

@@ -24,7 +24,7 @@ schematic or extracted (the drawn integrator in all six positions) for each figu
 | R14 reset shorted the CMFB sense capacitors | cmfb cell: no switch across the sense caps; the CMFB keeps running from the clock in reset and charges each sense cap to vcm - vbcm before the release (static ties to vcm were tried first and loaded vcm: design notes); own row startup_rst_us | met: startup_rst_us 0 at every corner, the common modes already within 20 mV at the release (startup, schematic, sign-off run) |
 | C1 start-up ramped in reset could not see a common-mode latch | bench startup, run 1: supply ramp with rst = 0 throughout and the clock running, timed from the ramp at every corner (row startup_us); run 2, the reset release, kept as own row startup_rst_us; own row cm_err_mv catches a latch (final common mode far from vdd/2). The CMFB drives the OTA's output-branch sinks, not its tail, so it can pull the outputs down while the input pairs are off | already handled (the bench and the CMFB were built this way): no latch at any corner; startup_us 11.3 to 13.5 us from the ramp, final output common modes within 22 mV of vdd/2 (startup, schematic, sign-off run); a first run took 18.0 us at tt, the vcm divider was made stiffer (design notes) |
 | C2 inputs near n x 4 MHz alias into the passband at full gain | bench alias (ideal-element ladder, tones at 3.74, 4.26, 7.74, 8.26 MHz): the gain there, own row alias_db; the interface (the bpf260 cell's pin list and the README's interface table) asks the source for 50 dB of attenuation around n x 4 MHz +-260 kHz; rejection_db unchanged | held: +0.115 dB from 3.74, 4.26, 7.74 and 8.26 MHz, the same as at 260 kHz (alias, ideal elements); requirement written into the interface; the datasheet, not built yet, must carry it (pending) |
-| D1 whole filter converges slowly at cold | 64-period probes of the whole filter with ngspice's rusage, the clock generator's NMOS at L 0.15 and 0.18 (design notes, cold convergence); the tone bench's ff_cold figure within its minutes | fixed at the cause: the kit's nfet_01v8 at its 0.15 um minimum in the clock generator; at L 0.18 ff_cold takes 1.10 s a period and 5.5 iterations a point against 7.75 s and 16.8 (probe, schematic); the clkgen rows hold at all four corners (clkgen, schematic); tone at ff_cold: see the README (CI run, extracted) |
+| D1 whole filter converges slowly at cold | 64-period probes of the whole filter with ngspice's rusage, the clock generator's NMOS at L 0.15 and 0.18 (design notes, cold convergence); the tone bench's ff_cold figure within its minutes | fixed at the cause: the kit's nfet_01v8 at its 0.15 um minimum in the clock generator; at L 0.18 ff_cold takes 1.10 s a period and 5.5 iterations a point against 7.75 s and 16.8 (probe, schematic); the clkgen rows hold at all four corners (clkgen, schematic); the tone run at ff_cold is no longer the slowest corner, but on the extracted integ every corner's tone run took over 80 minutes beside CI's other runs, so the tone bench runs outside CI (make tone; pending) |
 | D2 OTA swing collapses at 1.62 V hot | own row swing_drop_db (ota_ac, every corner); overload's recover_us at ss_hot, run outside CI for CI's time (signoff/pending, recover-ss-hot) | open after three recorded attempts: swing_drop_db 3.4 / 5.7 / 9.6 / 2.9 dB at tt / ss_cold / ss_hot / ff_cold against 6 dB (ota_ac, schematic; 27 dB at ss_hot before), the attempts in the row's out_of_reach list; recover_us at ss_hot 175.6 us against 150 (overload, schematic) (both pending); the model's compression comes with the model |
 | D3 no transistor figure sees mismatch | own row offset_mv, 5 fixed-seed samples at tt (offset, now 600 periods for CI's time); psrr trace | offset met: 0.07 to 1.70 mV against 20 mV (offset, 1,200-period version, schematic; the extracted figures in the README); the psrr trace is not done: psrr is out of CI (design/psrr.toml) and its 13.7 dB sample is not traced (pending, psrr-stretch) |
 | D4 main job runs its benches one after another | `make`: a make target per bench, run side by side on the machine's cores, wall time printed | built; its wall time on this design is not measured yet |
