@@ -38,8 +38,8 @@ on this commit. **Block run**: the ota_ac and overload runs of the OTA and bench
 
 | row | limit | tt | ss_cold | ss_hot | ff_cold | bench, source, run | state |
 |---|---|---|---|---|---|---|---|
-| function_tt_db: transistors against the ideal ladder, worst of narrow 260, wide 260, wide 255 kHz | at most 1.5 dB | <!--FT--> | | | | tone_ideal, extracted, CI run | <!--FTS--> |
-| sel_narrow_db (own): narrow, 260 over 255 kHz | at least 8 dB | <!--SEL--> | | | | tone_ideal, extracted, CI run | <!--SELS--> |
+| function_tt_db: transistors against the ideal ladder, worst of narrow 260, wide 260, wide 255 kHz | at most 1.5 dB | not yet | | | | | tone_ideal, extracted: the CI run's had not finished; 0.426 on the first-cut schematic (stop-3 sign-off run) | no figure on this design yet |
+| sel_narrow_db (own): narrow, 260 over 255 kHz | at least 8 dB | not yet | | | | | tone_ideal, extracted: as above; 16.81 on the first-cut schematic (same run) | no figure on this design yet |
 | tone: 260 kHz from reset, 200 cycles, gain and phase over the last 20 (tone_agree_db and phase_err_deg need the model) | | | | | | tone, extracted: outside CI (make tone); the CI run's four tone runs were still running after 80 minutes | open: model; no figure on this design yet |
 | settle_ns, worst of six positions, steps about vcm and to the swing's edges | at most 100 ns | 70.8 | 78.5 | 79.7 | 57.9 | settle, extracted, replay, both ranges (CI now runs the narrow range: 70.8 / 78.5 / 79.3 / 57.9) | met |
 | ota_gain_db, worst position | at least 70 dB | 76.56 | 77.28 | 71.04 | 79.14 | ota_gain, extracted, CI run (both ranges; the narrow range alone gave 76.564 at tt, sim) | met |
