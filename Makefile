@@ -83,6 +83,7 @@ psrr: design layout
 
 # The design script's generated files, rebuilt apart from the committed ones ([[rebuilt]] compares them)
 design-build: venv
+	@mkdir -p build
 	$(PY) -m design.ladder --out build/design > build/design.log
 
 layout: build/layout/integ.gds
