@@ -30,8 +30,8 @@ from the z-domain model: it is not built yet. Corners: tt (1.8 V, 27 C), ss_cold
 30 deg on a tone: see Simulation cost).
 
 Runs named in the table: **CI run**: `.ci/run` on a clean clone of commit 3e37674 (2026-12-24 04:15, 8 cores),
-whose circuit is this commit's; it gave no verdict (its settle stopped at 20 minutes, and it outran the session:
-the bench minutes and CI's load were changed after it, see Simulation cost), so each figure of it is quoted
+whose circuit is this commit's; it gave no verdict (its settle stopped at 20 minutes and it was stopped after
+about 100 minutes; the bench minutes and CI's load were changed after it, see Simulation cost), so each figure of it is quoted
 from its bench's log. **Replay**: the settle records of a sign-off run of the same circuit (02:53) measured again
 by this commit's settle bench (the 1 ns end guard). **sim**: `signoff sim signoff/bpf260.toml BENCH --corner C`
 on this commit. **Block run**: the ota_ac and overload runs of the OTA and bench work (schematic, this OTA).
