@@ -7,6 +7,7 @@
 #   make gmid     the gm/ID tables (design/gmid/*.csv) from ngspice sweeps at tt
 #   make crossings  each block's shortest bench at three crossings outside the four corners (not in CI)
 #   make tone     the tone runs at the four corners (not in CI: design/tone.toml)
+#   make overload the overload runs at ss_cold and ss_hot (not in CI: design/overload.toml)
 #   make psrr     the stretch row psrr_db, 3 mismatch samples at tt (not in CI: design/psrr.toml)
 #   make layout   the drawn integrator from its script (layout/integ.tcl, Magic) into build/layout/integ.gds
 #   make layout-png   docs/integ-layout.png from that GDS ($PYTHON_EXE: a Python with the klayout module)
@@ -18,9 +19,9 @@ PY      := .venv/bin/python
 JOBS    := $(shell nproc)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 # the whole-filter and block benches run at tt by the main job, in this order
-TT_BENCHES := model_ideal alias clkgen tgate_ron ota_ac settle ota_gain loop idd startup offset tone_ideal overload
+TT_BENCHES := model_ideal alias clkgen tgate_ron ota_ac settle ota_gain loop idd startup offset tone_ideal
 
-.PHONY: all main design design-build crossings tone psrr gmid test venv clean layout layout-png
+.PHONY: all main design design-build crossings tone overload psrr gmid test venv clean layout layout-png
 
 MAGIC     := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 PYTHON_EXE ?= python3
@@ -55,27 +56,29 @@ tt-%:
 	  && echo "   $* (tt) done" || { echo "   $* (tt) FAILED:"; tail -5 build/main/$*.log; exit 1; }
 
 # Crossings outside the four corners (design review D5), outside CI: each block's shortest bench once at each
-# crossing of design/crossings.toml; the corners one after another, the benches side by side; the rows' lines
-# of every run in build/crossings/table.txt
+# crossing of design/crossings.toml; the benches side by side, each at the three crossings at once; the rows'
+# lines of every run in build/crossings/table.txt
 CROSS_BENCHES := clkgen tgate_ron ota_ac settle ota_gain loop idd startup
-CROSSINGS     := ff_hot_low ss_lowrc ff_highrc
-crossings: design
+CROSSINGS     := ff_hot_low,ss_lowrc,ff_highrc
+crossings: design layout
 	@mkdir -p build/crossings; rm -f build/crossings/table.txt; status=0; \
-	for c in $(CROSSINGS); do \
-	  $(MAKE) --no-print-directory -k -j$(JOBS) CORNER=$$c $(addprefix cross-,$(CROSS_BENCHES)) || status=1; \
-	done; \
-	for c in $(CROSSINGS); do for b in $(CROSS_BENCHES); do \
-	  echo "== $$b at $$c" >> build/crossings/table.txt; \
-	  grep -E "^row |^$$b |exited|failed" build/crossings/$$b.$$c.log >> build/crossings/table.txt || echo "(no figures)" >> build/crossings/table.txt; \
-	done; done; cat build/crossings/table.txt; exit $$status
+	$(MAKE) --no-print-directory -k -j$(JOBS) $(addprefix cross-,$(CROSS_BENCHES)) || status=1; \
+	for b in $(CROSS_BENCHES); do \
+	  echo "== $$b at $(CROSSINGS)" >> build/crossings/table.txt; \
+	  grep -E "^row |^$$b |exited|failed" build/crossings/$$b.log >> build/crossings/table.txt || echo "(no figures)" >> build/crossings/table.txt; \
+	done; cat build/crossings/table.txt; exit $$status
 
 cross-%:
-	@signoff sim design/crossings.toml $* --corner $(CORNER) > build/crossings/$*.$(CORNER).log 2>&1 \
-	  || { echo "   $* at $(CORNER) FAILED"; exit 1; }
+	@signoff sim design/crossings.toml $* --corner $(CROSSINGS) > build/crossings/$*.log 2>&1 \
+	  || { echo "   $* FAILED (build/crossings/$*.log)"; exit 1; }
 
 # The tone runs at the four corners, outside CI (design/tone.toml says why)
 tone: design layout
-	@for c in tt ss_cold ss_hot ff_cold; do signoff sim design/tone.toml tone --corner $$c || exit 1; done
+	signoff sim design/tone.toml tone --corner tt,ss_cold,ss_hot,ff_cold
+
+# The overload runs (own row recover_us) at ss_cold and ss_hot, outside CI (design/overload.toml says why)
+overload: design layout
+	signoff sim design/overload.toml overload --corner ss_cold,ss_hot
 
 # The stretch row psrr_db, outside CI (design/psrr.toml says why): 3 mismatch samples at tt
 psrr: design layout

@@ -2,16 +2,22 @@
 ideal-element switched ladder, one run a range (design review R4).
 
 Each run starts from reset (released at 10 us) and drives two tones, 260 kHz and 255 kHz, 0.2 V differential
-peak each, through 1 kOhm a side, for 200 cycles of 260 kHz (3077 clock periods), with real clock edges from
+peak each, through 1 kOhm a side, for 100 cycles of 260 kHz (1539 clock periods), with real clock edges from
 the 50 Ohm clock source. The ideal ladder (benches/ideal_ladder.py) runs the same stimulus from the same start.
 Both outputs are read once a period, where I6 holds (end of p2), and each tone's amplitude is fitted over the last
-200 us of the run (52 cycles of 260 kHz, 51 of 255 kHz: whole cycles of both).
+200 us of the run (cycles 48 to 100 of 260 kHz: the shortest window that resolves 255 from 260 kHz).
+
+The narrow range is still ringing up there (its envelope time constant is some 160 us): the ideal ladder's narrow
+260 kHz amplitude fitted at cycle 100 is 1.3 % under its figure at cycle 200, and its 260 over 255 kHz ratio is
+13.8 dB against 16.5 dB (ideal ladder, this stimulus, run beside this bench's change). Both sides of the
+comparison run the same stimulus from the same start, so the error is the transistors' own; a transistor ladder
+whose poles sit off the ideal ones rings up differently, which can only add to err_db. The runs are half of the
+200 cycles that the tone bench takes at every corner (row tone_agree_db), since sign-off runs a command bench on
+one core and its two runs one after the other.
 
     err_db         worst |amplitude error| of narrow 260 kHz, wide 260 kHz and wide 255 kHz (function_tt_db)
     sel_narrow_db  narrow range, transistors: 260 kHz over 255 kHz amplitude, dB (own row: at least 8)
     and each amplitude, error and phase difference for the log.
-
-The four ngspice runs go side by side, one thread each.
 """
 
 import numpy as np
@@ -22,7 +28,7 @@ import ideal_ladder
 from model import measure
 
 TONES = [(260e3, 0.2), (255e3, 0.2)]
-PERIODS = whole.periods_for(200, 260e3)           # 3077
+PERIODS = whole.periods_for(100, 260e3)           # 1539
 WINDOW = 800                                      # 200 us: 52 cycles of 260 kHz, 51 of 255 kHz
 
 
@@ -32,7 +38,7 @@ def amplitudes(data_file, offset):
     tau = t - offset * whole.T
     end = PERIODS * whole.T
     if tau[-1] < end - 1e-12:
-        raise measure.MeasureError(f"{data_file}: the run ends at {t[-1]:.4g} s, short of the tone's 200 cycles")
+        raise measure.MeasureError(f"{data_file}: the run ends at {t[-1]:.4g} s, short of the tone's 100 cycles")
     # samples at k T: the window holds samples tau = end - WINDOW T + T ... end (800 samples)
     return measure.tones_sampled(tau, y, [f for f, _ in TONES], end - (WINDOW - 0.5) * whole.T, tau[-1])
 

@@ -38,8 +38,8 @@ on this commit. **Block run**: the ota_ac and overload runs of the OTA and bench
 
 | row | limit | tt | ss_cold | ss_hot | ff_cold | bench, source, run | state |
 |---|---|---|---|---|---|---|---|
-| function_tt_db: transistors against the ideal ladder, worst of narrow 260, wide 260, wide 255 kHz | at most 1.5 dB | not yet | | | | | tone_ideal, extracted: the CI run's had not finished; 0.426 on the first-cut schematic (stop-3 sign-off run) | no figure on this design yet |
-| sel_narrow_db (own): narrow, 260 over 255 kHz | at least 8 dB | not yet | | | | | tone_ideal, extracted: as above; 16.81 on the first-cut schematic (same run) | no figure on this design yet |
+| function_tt_db: transistors against the ideal ladder, worst of narrow 260, wide 260, wide 255 kHz (100 cycles from reset) | at most 1.5 dB | 0.779 | | | | tone_ideal, extracted, sim (08:32; narrow 260 kHz -0.779 dB and -21.1 deg, wide 260 kHz -0.444 dB, wide 255 kHz -0.311 dB) | met |
+| sel_narrow_db (own): narrow, 260 over 255 kHz | at least 8 dB | 10.25 | | | | tone_ideal, extracted, same run (the ideal ladder gives 13.8 dB at cycle 100) | met |
 | tone: 260 kHz from reset, 200 cycles, gain and phase over the last 20 (tone_agree_db and phase_err_deg need the model) | | | | | | tone, extracted: outside CI (make tone); the CI run's four tone runs were still running after 80 minutes | open: model; no figure on this design yet |
 | settle_ns, worst of six positions, steps about vcm and to the swing's edges | at most 100 ns | 70.8 | 78.5 | 79.7 | 57.9 | settle, extracted, replay, both ranges (CI now runs the narrow range: 70.8 / 78.5 / 79.3 / 57.9) | met |
 | ota_gain_db, worst position | at least 70 dB | 76.56 | 77.28 | 71.04 | 79.14 | ota_gain, extracted, CI run (both ranges; the narrow range alone gave 76.564 at tt, sim) | met |
@@ -65,9 +65,10 @@ on this commit. **Block run**: the ota_ac and overload runs of the OTA and bench
 
 Planted faults: bias_master_ratio (the master bias diode with one finger in four) against idd_ma, in CI;
 layout_cut_net (one via of the drawn integrator left out) against LVS in signoff/integ.toml, in CI (caught in the
-integ sign-off run of 02:21); bias_copy (position 6's bias copy at half current) against settle_ns: caught in a
-run outside CI (settle 117.05 ns at ss_hot, extracted, before the bench's 1 ns end guard) and left out of CI for
-its time (signoff/pending).
+integ sign-off run of 02:21); bias_copy (position 6's bias copy at half current) against settle_ns, in CI:
+settle_ns 115.58 ns at ss_hot with the fault (I6; the other five positions 71.0 to 75.3 ns) against 100 ns
+(`signoff sim signoff/bpf260.toml settle --corner ss_hot` on a copy with the patch applied, extracted integ,
+2026-12-24 08:17).
 
 ## The drawn integrator
 

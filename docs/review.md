@@ -11,12 +11,12 @@ schematic or extracted (the drawn integrator in all six positions) for each figu
 | R1 phase plan, termination delays | tests/test_design.py (phase plan, both ranges' ideal response); bench model_ideal | met: model_ideal_db 0.0077 dB (model_ideal, no corner, ideal elements) |
 | R2 reference is the switched ladder, not an RC equivalent | bench model_ideal (ideal-element switched ladder, pulse response over 1.5 ms, DTFT against the design's z-domain response) | met: 0.0077 dB narrow, 0.0026 dB wide (model_ideal) |
 | R3 bw switches couplings, terminations and input only | tests/test_design.py (bw doubles exactly those paths; both unit sets' responses) | met in the design script's tests; bw_wide_khz and ripple_wide_db wait for the model (pending) |
-| R4 bw exercised on transistors | bench tone_ideal: narrow 260 kHz, wide 260 and 255 kHz against the ideal ladder; own row sel_narrow_db | met: function_tt_db 0.426 dB (worst: wide 260 kHz), narrow 255 kHz 16.8 dB under 260 kHz (tone_ideal, tt, schematic, sign-off run) |
+| R4 bw exercised on transistors | bench tone_ideal: narrow 260 kHz, wide 260 and 255 kHz against the ideal ladder; own row sel_narrow_db | met: function_tt_db 0.779 dB (worst: narrow 260 kHz), narrow 255 kHz 10.25 dB under 260 kHz (tone_ideal, 100 cycles from reset, tt, extracted, `signoff sim` of 08:32); 0.426 dB and 16.8 dB on the first-cut schematic over 200 cycles (the first whole circuit's sign-off run) |
 | R5 model check blind to centre error and unstable poles | own rows phase_err_deg (tone) and max_pole_radius (model) | open: both come with the z-domain model (pending) |
 | R6 inner resonators clip before the output | design script's node-peak table (every integrator scaled to the output's peak, both ranges); bench overload at ss_cold, own row recover_us | scaling met in the design script; overload at ss_cold: the 2x burst moves the transistors' error against the ideal ladder by 0.35 dB and it never leaves 0.5 dB of its value before the burst (overload records of the sign-off run, replayed after the measurement fix); recover_us 0 at ss_cold from a rerun of the bench after the fix (overload, schematic) |
 | R7 clock margin unmeasured | bench clkgen, own rows gap_ns, gap_max_ns, order_ns, width_ns at every corner | met at all four corners: gap 2.60 ns (ff_cold) to 3.92 ns (ss_hot), order 1.61 ns least, width 113.3 ns least (clkgen, schematic) |
 | R8 switch resistance budget | bench tgate_ron, own row ron_max_ohm; bench settle (real switches) | ron_max_ohm 1247 Ohm at ss_cold, 2 Ron Cs 2.0 ns (tgate_ron, schematic); settle_ns 59.5 ns worst (ss_hot, I6) with the real switches (settle, schematic, sign-off run) |
-| R9 bias fault and the five unchecked bias copies | benches settle, ota_gain, loop: worst of six positions, each with its bias copy; fault bias_master_ratio caught by idd_ma | met on the extracted integ: settle, ota_gain and loop print the worst of six positions with their bias copies at every corner (README); fault bias_master_ratio caught by idd_ma in CI; the per-copy fault bias_copy is built and caught by settle_ns outside CI (117.05 ns at ss_hot, extracted) and left out of CI for its time (pending) |
+| R9 bias fault and the five unchecked bias copies | benches settle, ota_gain, loop: worst of six positions, each with its bias copy; fault bias_master_ratio caught by idd_ma; fault bias_copy (one position's copy) caught by settle_ns | met on the extracted integ: settle, ota_gain and loop print the worst of six positions with their bias copies at every corner (README); fault bias_master_ratio caught by idd_ma in CI; the per-copy fault bias_copy is a [[fault]] in CI against settle_ns (115.58 ns at ss_hot with the fault, I6, against 100 ns: settle, extracted, `signoff sim` on a patched copy, 08:17) |
 | R10 CI time | speed probe (seconds per clock period, whole filter, tt) and CI wall time, both in the README | budget not met: 0.65 to 0.68 s a period (800-period probes, schematic, machine full); CI estimated at 90 to 110 minutes on 8 cores (README, Simulation cost; pending sim-cost) |
 | R11 OTA noise above kT/C | dr_db (model, stretch) with the noise breakdown | open: comes with the model (pending) |
 | R12 vcm = vdd/2 +-30 mV, settled within 10 us | bias cell (vcm divider, 2 x 5 kOhm after a start-up failure: design notes); startup bench (output common modes against vdd/2, own row cm_err_mv) | met: final output common modes within 22 mV of vdd/2 at every corner (startup, schematic, sign-off run) |
