@@ -3,22 +3,25 @@ least, and at ss_hot (1.62 V, 125 C), where the OTA's swing collapses.
 
 The whole filter from reset (released at 10 us), narrow range, driven at 260 kHz by 0.5 Vrms differential (the
 interface's largest input) through 1 kOhm a side, for 190 cycles of the tone. From cycle 100 to 120 the amplitude
-doubles, then returns to 0.5 Vrms for 70 cycles. Cycle 100 is 385 us into the ring-up; the envelope itself still
-beats there (the ideal ladder's amplitude falls 0.75 dB over the reference windows, cycles 84 to 100: the ring-up is
-slower than one 49 us envelope time constant), so the reference is taken on the error, which is steady, and the log
-gives the envelope's own move. The burst reaches the output late: its peak there is near cycle 145, about 25
-cycles after the burst ends at the input, so recover_us contains the ladder's own delay. The ideal-element ladder
-runs the same stimulus: it never clips, so the difference between the two is what the transistors and the overload
-did. Both outputs are read
-once a period (end of p2); their amplitude is fitted over sliding windows of 4 cycles, one window a cycle, the first
-ending at 5 cycles, and the error is 20 log10 (transistors / ideal) of each window.
+doubles, then returns to 0.5 Vrms for 70 cycles. Cycle 100 is 385 us into the ring-up, past the envelope's
+overshoot (ideal ladder: its peak near cycle 70), so the burst meets the envelope near its steady level; the burst
+reaches the output late (its peak there near cycle 145), so recover_us contains the ladder's own delay.
+
+The reference is the transistor filter itself: a second run of the same filter takes the same stimulus at a quarter
+of the amplitude (0.125 Vrms, 0.25 Vrms in the burst), where nothing clips, and the error is 20 log10 (full /
+(4 x quarter)) over sliding windows of 4 cycles, one window a cycle, the first ending at 5 cycles: what the
+amplitude did beyond a linear filter. A reference held against the ideal ladder instead never settled on the
+extracted filter: its narrow passband sits about 20 deg off the ideal one at 260 kHz, so the two ring up
+differently and their ratio swung by 0.5 dB over cycles 84 to 100 (ss_cold; design notes, overload). The ideal
+ladder still runs the same stimulus, for the log. Both transistor runs go side by side; outputs are read once a
+period (end of p2).
 
 The reference is the mean error of the windows that lie within the 20 cycles before the burst (ending at cycles 84
 to 100); it must be steady there within 0.1 dB (max - min), or the bench fails, since a reference taken on a
 moving error would move the figure with the instant chosen.
 
-    ref_err_db    |reference error|: the transistors' own gain error against the ideal ladder at 0.5 Vrms, dB
-    burst_db      error at the end of the burst (window ending at cycle 120) against the ideal, dB
+    ref_err_db    |reference|: the compression at 0.5 Vrms against the quarter-amplitude run, dB
+    burst_db      error at the end of the burst (window ending at cycle 120), dB
     burst_dev_db  the largest move of the error from the reference, from the burst on, dB
     recover_us    from the end of the burst (cycle 120) until the error is back within 0.5 dB of the reference for
                   good (0 if it never left); the 4-cycle window adds up to 15 us of its own
@@ -33,7 +36,7 @@ import math
 
 import numpy as np
 
-from run import folder, ngspice
+from run import folder, ngspice, ngspice_all
 import filter as whole
 import ideal_ladder
 from model import measure
@@ -47,6 +50,7 @@ WINDOW = 4                          # cycles a window
 STEADY_DB = 0.1
 BAND_DB = 0.5
 SWING = 0.45                        # V a side about vcm (the architecture's swing)
+SMALL = 0.25                        # the reference run's amplitude, against AMP
 INNER = [f"v(xdut.o{k}p)-v(xdut.o{k}n)" for k in range(1, 6)]
 
 
@@ -69,17 +73,25 @@ def main():
     (work / "filter.sp").write_text(whole.deck("0.5 Vrms at 260 kHz with a 2x burst", "filter.txt", whole.RESET + periods,
                                                tones=[(FREQ, AMP)], burst=burst,
                                                vectors=("v(outp)-v(outn)", "v(inp)-v(inn)", *INNER)))
-    ngspice(work / "ideal.sp")          # one run at a time: the ideal ladder is short
-    ngspice(work / "filter.sp")
+    (work / "small.sp").write_text(whole.deck("0.125 Vrms at 260 kHz with a 2x burst: the linear reference", "small.txt",
+                                              whole.RESET + periods, tones=[(FREQ, AMP * SMALL)], burst=burst))
+    ngspice(work / "ideal.sp")          # short: first, alone
+    ngspice_all([work / "filter.sp", work / "small.sp"])
     t_f, (y_f, _x, *inner) = measure.read_wrdata(work / "filter.txt", 2 + len(INNER))
+    t_s, (y_s, _xs) = measure.read_wrdata(work / "small.txt", 2)
     t_i, (y_i, _xi) = measure.read_wrdata(work / "ideal.txt", 2)
     t_r, a_r = per_cycle(t_f, y_f, whole.RESET)
+    _, a_s = per_cycle(t_s, y_s, whole.RESET)
     _, a_i = per_cycle(t_i, y_i, 0)
-    n = min(len(t_r), len(a_i))
+    n = min(len(t_r), len(a_s), len(a_i))
     if t_r[n - 1] < TOTAL / FREQ - 1e-12:
         raise SystemExit(f"the records end at cycle {t_r[n - 1] * FREQ:.1f}, short of {TOTAL}")
     t = t_r[:n]
-    err = 20 * np.log10(a_r[:n] / a_i[:n])
+    err = 20 * np.log10(a_r[:n] / (a_s[:n] / SMALL))
+    err_ideal = 20 * np.log10(a_r[:n] / a_i[:n])
+    for k in range(0, n, 10):
+        print(f"cycle {t[k] * FREQ:5.0f}: error {err[k]:+.3f} dB against the quarter-amplitude run, "
+              f"{err_ideal[k]:+.3f} dB against the ideal ladder")
     half = 0.5 / FREQ
     ref, spread = measure.steady_mean(t, err, (B0 - REF_CYCLES + WINDOW) / FREQ - half, B0 / FREQ + half / 2, STEADY_DB)
     at_burst = err[np.argmin(np.abs(t - B1 / FREQ))]
@@ -92,7 +104,7 @@ def main():
     print(f"envelope over the reference windows (ideal ladder): {a_i[:n][ref_win][0]:.3f} to {a_i[:n][ref_win][-1]:.3f} V peak")
     k_pk = int(np.argmax(a_i[:n]))
     print(f"the burst's output peak: cycle {t[k_pk] * FREQ:.0f} (ideal ladder {a_i[k_pk]:.3f} V, transistors {a_r[k_pk]:.3f} V, "
-          f"error {err[k_pk]:+.3f} dB)")
+          f"quarter-amplitude run x 4 {a_s[k_pk] / SMALL:.3f} V, error {err[k_pk]:+.3f} dB)")
     print(f"reference error {ref:+.3f} dB (cycles {B0 - REF_CYCLES + WINDOW} to {B0}, spread {spread:.3f} dB "
           f"within {STEADY_DB} dB)")
     for name, v in sorted(pk.items()) + [("out (I6)", out_pk)]:
