@@ -40,7 +40,7 @@ on this commit. **Block run**: the ota_ac and overload runs of the OTA and bench
 |---|---|---|---|---|---|---|---|
 | function_tt_db: transistors against the ideal ladder, worst of narrow 260, wide 260, wide 255 kHz (100 cycles from reset) | at most 1.5 dB | 0.779 | | | | tone_ideal, extracted, sim (08:32; narrow 260 kHz -0.779 dB and -21.1 deg, wide 260 kHz -0.444 dB, wide 255 kHz -0.311 dB) | met |
 | sel_narrow_db (own): narrow, 260 over 255 kHz | at least 8 dB | 10.25 | | | | tone_ideal, extracted, same run (the ideal ladder gives 13.8 dB at cycle 100) | met |
-| tone: 260 kHz from reset, 200 cycles, gain and phase over the last 20 (tone_agree_db and phase_err_deg need the model) | | | | | | tone, extracted: outside CI (make tone); the CI run's four tone runs were still running after 80 minutes | open: model; no figure on this design yet |
+| tone: 260 kHz from reset, 200 cycles, gain over the last 20 (tone_agree_db and phase_err_deg need the model) | | -0.98 dB, -125.4 deg | -0.78 dB, -135.4 deg | -1.21 dB, -136.0 deg | +2.18 dB, -131.8 deg | tone, extracted, `make tone` (09:07), outside CI | open: the model's half |
 | settle_ns, worst of six positions, steps about vcm and to the swing's edges | at most 100 ns | 70.8 | 78.5 | 79.7 | 57.9 | settle, extracted, replay, both ranges (CI now runs the narrow range: 70.8 / 78.5 / 79.3 / 57.9) | met |
 | ota_gain_db, worst position | at least 70 dB | 76.56 | 77.28 | 71.04 | 79.14 | ota_gain, extracted, CI run (both ranges; the narrow range alone gave 76.564 at tt, sim) | met |
 | pm_deg, worst position, phase and range | at least 60 deg | 66.36 | 67.52 | 68.26 | 65.66 | loop, extracted, CI run | met (65 deg budget met) |
@@ -51,7 +51,7 @@ on this commit. **Block run**: the ota_ac and overload runs of the OTA and bench
 | startup_late_us (own), clock held low until 5 us after the release | at most 20 us | 3.31 | 4.85 | 4.34 | 2.09 | startup, extracted, CI run | met |
 | cm_err_mv (own), final output CM against vdd/2, three runs | at most 50 mV | 8.47 | 4.67 | 4.90 | 12.38 | startup, extracted, CI run | met |
 | offset_mv (own), 5 mismatch samples, untrimmed | at most 20 mV | 4.18 worst (0.08 to 4.18, sigma 1.72) | | | | offset (600 periods), extracted, sim | met |
-| recover_us (own), after a 2x burst | at most 150 us | | 0 (schematic) | 175.6 (outside CI) | | overload, schematic, block runs (the CI run's extracted ss_cold run had not finished) | ss_cold met on the schematic; ss_hot missed (pending) |
+| recover_us (own), after a 2x burst | at most 150 us | | 0 (schematic, first form) | 175.6 (schematic, first form) | | overload, outside CI (`make overload`); the first form, against the ideal ladder, gave no figure on the extracted filter (its reference never steady: design notes); the form against the filter's own quarter-amplitude run has no figure yet | open (pending) |
 | swing_drop_db (own), gain at vcm +-0.45 V against vcm | at most 6 dB | 3.43 | 5.72 | 9.60 | 2.85 | ota_ac, schematic, block run | missed at ss_hot after three recorded attempts (pending) |
 | gap_ns / gap_max_ns (own), non-overlap | 2 to 5 ns | 3.26 | 3.18 | 4.04 | 2.72 | clkgen, schematic, CI run | met |
 | order_ns (own), early before late | at least 1 ns | 2.03 | 1.96 | 2.53 | 1.69 | clkgen, schematic, CI run | met |
@@ -127,7 +127,8 @@ this design is not signed off yet.
 targets: `make design` (the design script alone), `make gmid` (the gm/ID tables, ngspice sweeps at tt), `make
 layout` and `make layout-png` (the drawn integrator and its picture), `make crossings` (each block's shortest
 bench at three crossings outside the four corners, design/crossings.toml; not in CI), `make tone` (the tone runs
-at the four corners, design/tone.toml; not in CI), `make psrr` (the stretch
+at the four corners, design/tone.toml; not in CI), `make overload` (the overload runs at ss_cold and ss_hot, design/overload.toml; not in
+CI), `make psrr` (the stretch
 row psrr_db, design/psrr.toml; not in CI). Magic is needed for the layout.
 
 ## Layout of the project
@@ -144,7 +145,7 @@ row psrr_db, design/psrr.toml; not in CI). Magic is needed for the layout.
   extracted netlist's parallel fingers (exact at nominal; tests/test_merge.py).
 - `signoff/`: `bpf260.limits.toml` (the specification's rows, locked), `bpf260.toml` (cells, the drawn integ,
   benches, the project's own rows, the planted faults), `integ.toml` (the drawn integrator's own sign-off) and
-  `pending` (what is not met or not built yet). `design/crossings.toml`, `design/tone.toml` and `design/psrr.toml` add
+  `pending` (what is not met or not built yet). `design/crossings.toml`, `design/tone.toml`, `design/overload.toml` and `design/psrr.toml` add
   corners or a bench to it outside CI.
 - `tests/`: pytest tests; `tests/faults/`: planted faults (patches applied to a copy).
 - `docs/`: `review.md` (the review table), `design-notes.md` (each design failure: symptom, cause, fix).
@@ -153,22 +154,21 @@ row psrr_db, design/psrr.toml; not in CI). Magic is needed for the layout.
 
 Not met: the architecture budgets the whole filter at 0.25 s of ngspice a clock period on one core (design review
 R10). With the clock generator's NMOS at L 0.18 (the cold-convergence fix: design notes) and the whole-filter
-solver set (reltol 1e-3, trtol 25, abstol 0.1 nA, vntol 10 uV), an 800-period tone run from reset took 0.65 s a
-period at tt and 0.68 s at ff_cold (schematic, the machine full; ff_cold took 7.7 s a period before the fix, over
-the first 64 periods). In the CI run the extracted filter's 200-cycle tone runs (3,117 periods) were still running after 80 minutes each
-beside the other benches (1.5 s a period or more). ngspice's default trtol costs 1.7 times as much, reltol 1e-4 5.5 times, and KLU was
-slower still (design notes).
+solver set (reltol 1e-3, trtol 25, abstol 0.1 nA, vntol 10 uV), the filter with the extracted integrator takes
+0.59 s a period at tt on an idle core (64-period probe) and 0.8 to 1.1 s with the machine full (140-period probes;
+tone_ideal's 1,579-period runs took 27 minutes, the tone bench's 3,117-period runs 50 to 59 minutes a corner,
+ss_cold the slowest). A larger largest time step did not help: the time points sit at the clock edges (design
+notes). ngspice's default trtol costs 1.7 times as much, reltol 1e-4 5.5 times, and KLU was slower still.
 
-Those tolerances cost accuracy: the same 800-period tone moves by up to 0.9 dB and 30 deg between the set above
-and reltol 1e-4 (design notes, whole-filter figures carry the solver's error), so every whole-filter figure in
-the table is read with that error; a tighter set would take a 200-cycle tone run to about 3 hours a corner. Both
-stay open in signoff/pending (sim-cost, sim-accuracy).
+Those tolerances cost accuracy: an 800-period tone moves by up to 0.9 dB and 30 deg between the set above and
+reltol 1e-4 (design notes, whole-filter figures carry the solver's error), so every whole-filter figure in the
+table is read with that error; a tighter set would take a 200-cycle tone run to about 3 hours a corner. Both stay
+open in signoff/pending (sim-cost, sim-accuracy).
 
-CI: not measured on this commit. The `.ci/run` of 04:15 on a clean clone (the CI run above) was still running
-after 75 minutes, with its tone runs at 70 minutes and more each beside the rest; its settle bench stopped at its
-20 minutes. After it: the tone bench left CI (design/tone.toml, `make tone`; its rows need the model and stand
-pending either way), settle, ota_gain, loop and offset got 45 minutes; settle and ota_gain run the
-narrow range only (both ranges gave the same figures within 0.4 ns and 0.001 dB; loop keeps both), offset 600 periods, recover_us at ss_cold only, and the bias_copy
-fault and psrr left CI (signoff/pending says so). The estimate for this commit is 80 to 95 minutes on 8 cores:
-over the 30-minute aim and near CI's 120-minute limit. The whole-filter runs in CI (tone_ideal's two ranges, overload at ss_cold, offset's five samples, startup's three
-runs at four corners, idd) come to about 14,000 clock periods: on 2 cores they would take several hours, over CI's limit.
+CI: the sign-off runs its jobs side by side and a command bench runs its own decks side by side, so what counts
+is the machine's total and the longest single run. CI keeps tone_ideal (two 1,579-period runs), startup (three
+runs at four corners, 820 periods a corner), offset (five samples of 640 periods), idd, the block benches at four
+corners and the two faults' reruns (idd at tt; settle at four corners), about 12,000 whole-filter periods. Left
+out for time, each in signoff/pending with what it showed: the tone bench (`make tone`, 3,117 periods a corner),
+overload (`make overload`, 2 x 2,960 periods a corner) and psrr (`make psrr`). CI_TIME_LINE
+On 2 cores the same work would take about four times as long, past CI's limit.

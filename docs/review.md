@@ -13,7 +13,7 @@ schematic or extracted (the drawn integrator in all six positions) for each figu
 | R3 bw switches couplings, terminations and input only | tests/test_design.py (bw doubles exactly those paths; both unit sets' responses) | met in the design script's tests; bw_wide_khz and ripple_wide_db wait for the model (pending) |
 | R4 bw exercised on transistors | bench tone_ideal: narrow 260 kHz, wide 260 and 255 kHz against the ideal ladder; own row sel_narrow_db | met: function_tt_db 0.779 dB (worst: narrow 260 kHz), narrow 255 kHz 10.25 dB under 260 kHz (tone_ideal, 100 cycles from reset, tt, extracted, `signoff sim` of 08:32); 0.426 dB and 16.8 dB on the first-cut schematic over 200 cycles (the first whole circuit's sign-off run) |
 | R5 model check blind to centre error and unstable poles | own rows phase_err_deg (tone) and max_pole_radius (model) | open: both come with the z-domain model (pending) |
-| R6 inner resonators clip before the output | design script's node-peak table (every integrator scaled to the output's peak, both ranges); bench overload at ss_cold, own row recover_us | scaling met in the design script; overload at ss_cold: the 2x burst moves the transistors' error against the ideal ladder by 0.35 dB and it never leaves 0.5 dB of its value before the burst (overload records of the sign-off run, replayed after the measurement fix); recover_us 0 at ss_cold from a rerun of the bench after the fix (overload, schematic) |
+| R6 inner resonators clip before the output | design script's node-peak table (every integrator scaled to the output's peak, both ranges); bench overload at ss_cold and ss_hot, own row recover_us, inner peaks printed | scaling met in the design script; overload at ss_cold: recover_us 0 us (overload's first form, schematic); on the extracted filter no figure yet (D8; pending, recover_us) |
 | R7 clock margin unmeasured | bench clkgen, own rows gap_ns, gap_max_ns, order_ns, width_ns at every corner | met at all four corners: gap 2.60 ns (ff_cold) to 3.92 ns (ss_hot), order 1.61 ns least, width 113.3 ns least (clkgen, schematic) |
 | R8 switch resistance budget | bench tgate_ron, own row ron_max_ohm; bench settle (real switches) | ron_max_ohm 1247 Ohm at ss_cold, 2 Ron Cs 2.0 ns (tgate_ron, schematic); settle_ns 59.5 ns worst (ss_hot, I6) with the real switches (settle, schematic, sign-off run) |
 | R9 bias fault and the five unchecked bias copies | benches settle, ota_gain, loop: worst of six positions, each with its bias copy; fault bias_master_ratio caught by idd_ma; fault bias_copy (one position's copy) caught by settle_ns | met on the extracted integ: settle, ota_gain and loop print the worst of six positions with their bias copies at every corner (README); fault bias_master_ratio caught by idd_ma in CI; the per-copy fault bias_copy is a [[fault]] in CI against settle_ns (115.58 ns at ss_hot with the fault, I6, against 100 ns: settle, extracted, `signoff sim` on a patched copy, 08:17) |
@@ -24,13 +24,13 @@ schematic or extracted (the drawn integrator in all six positions) for each figu
 | R14 reset shorted the CMFB sense capacitors | cmfb cell: no switch across the sense caps; the CMFB keeps running from the clock in reset and charges each sense cap to vcm - vbcm before the release (static ties to vcm were tried first and loaded vcm: design notes); own row startup_rst_us | met: startup_rst_us 0 at every corner, the common modes already within 20 mV at the release (startup, schematic, sign-off run) |
 | C1 start-up ramped in reset could not see a common-mode latch | bench startup, run 1: supply ramp with rst = 0 throughout and the clock running, timed from the ramp at every corner (row startup_us); run 2, the reset release, kept as own row startup_rst_us; own row cm_err_mv catches a latch (final common mode far from vdd/2). The CMFB drives the OTA's output-branch sinks, not its tail, so it can pull the outputs down while the input pairs are off | already handled (the bench and the CMFB were built this way): no latch at any corner; startup_us 11.3 to 13.5 us from the ramp, final output common modes within 22 mV of vdd/2 (startup, schematic, sign-off run); a first run took 18.0 us at tt, the vcm divider was made stiffer (design notes) |
 | C2 inputs near n x 4 MHz alias into the passband at full gain | bench alias (ideal-element ladder, tones at 3.74, 4.26, 7.74, 8.26 MHz): the gain there, own row alias_db; the interface (the bpf260 cell's pin list and the README's interface table) asks the source for 50 dB of attenuation around n x 4 MHz +-260 kHz; rejection_db unchanged | held: +0.115 dB from 3.74, 4.26, 7.74 and 8.26 MHz, the same as at 260 kHz (alias, ideal elements); requirement written into the interface; the datasheet, not built yet, must carry it (pending) |
-| D1 whole filter converges slowly at cold | 64-period probes of the whole filter with ngspice's rusage, the clock generator's NMOS at L 0.15 and 0.18 (design notes, cold convergence); the tone bench's ff_cold figure within its minutes | fixed at the cause: the kit's nfet_01v8 at its 0.15 um minimum in the clock generator; at L 0.18 ff_cold takes 1.10 s a period and 5.5 iterations a point against 7.75 s and 16.8 (probe, schematic); the clkgen rows hold at all four corners (clkgen, schematic); the tone run at ff_cold is no longer the slowest corner, but on the extracted integ every corner's tone run took over 80 minutes beside CI's other runs, so the tone bench runs outside CI (make tone; pending) |
-| D2 OTA swing collapses at 1.62 V hot | own row swing_drop_db (ota_ac, every corner); overload's recover_us at ss_hot, run outside CI for CI's time (signoff/pending, recover-ss-hot) | open after three recorded attempts: swing_drop_db 3.4 / 5.7 / 9.6 / 2.9 dB at tt / ss_cold / ss_hot / ff_cold against 6 dB (ota_ac, schematic; 27 dB at ss_hot before), the attempts in the row's out_of_reach list; recover_us at ss_hot 175.6 us against 150 (overload, schematic) (both pending); the model's compression comes with the model |
+| D1 whole filter converges slowly at cold | 64-period probes of the whole filter with ngspice's rusage, the clock generator's NMOS at L 0.15 and 0.18 (design notes, cold convergence); the tone bench's ff_cold figure within its minutes | fixed at the cause: the kit's nfet_01v8 at its 0.15 um minimum in the clock generator; at L 0.18 ff_cold takes 1.10 s a period and 5.5 iterations a point against 7.75 s and 16.8 (probe, schematic); the clkgen rows hold at all four corners (clkgen, schematic); the tone run at ff_cold gives its figure within its minutes: 3,117 periods in 53 minutes beside six other runs, +2.18 dB (tone, extracted, `make tone` of 09:07; tt 50, ss_hot 50, ss_cold 59 minutes); the tone bench runs outside CI for CI's time (pending) |
+| D2 OTA swing collapses at 1.62 V hot | own row swing_drop_db (ota_ac, every corner); overload's recover_us at ss_cold and ss_hot (`make overload`, outside CI for its time) | open after three recorded attempts: swing_drop_db 3.4 / 5.7 / 9.6 / 2.9 dB at tt / ss_cold / ss_hot / ff_cold against 6 dB (ota_ac, schematic; 27 dB at ss_hot before), the attempts in the row's out_of_reach list; recover_us at ss_hot 175.6 us against 150 (overload's first form, schematic); the same cause misses at the ff 125 C 1.62 V crossing (design notes, crossings); all pending; the model's compression comes with the model |
 | D3 no transistor figure sees mismatch | own row offset_mv, 5 fixed-seed samples at tt (offset, now 600 periods for CI's time); psrr trace | offset met: 0.07 to 1.70 mV against 20 mV (offset, 1,200-period version, schematic; the extracted figures in the README); the psrr trace is not done: psrr is out of CI (design/psrr.toml) and its 13.7 dB sample is not traced (pending, psrr-stretch) |
 | D4 main job runs its benches one after another | `make`: a make target per bench, run side by side on the machine's cores, wall time printed | built; its wall time on this design is not measured yet |
-| D5 crossings unrun | `make crossings` (design/crossings.toml: ff 125 C 1.62 V; ss with low res and cap; ff with high res and cap) | run in part: at ff_hot_low clkgen and tgate_ron met, swing_drop_db 9.2 dB missed (the D2 cause); the rest not run (design notes, crossings; pending) |
+| D5 crossings unrun | `make crossings` (design/crossings.toml: ff 125 C 1.62 V; ss with low res and cap; ff with high res and cap), each block's bench at the three at once | run in full (design notes, crossings, 09:31): clkgen, tgate_ron, ota_gain, loop, idd and startup met at all three; ss_lowrc and ff_highrc met throughout (settle 67.0 / 73.9 ns); at ff_hot_low swing_drop_db 9.2 dB missed and a settle edge step stops 51.5 mV short (no settle figure), the D2 cause (pending, crossings) |
 | D6 stability shown for the narrow range only | loop runs both ranges' loads and prints the worst; settle and ota_gain ran both and found the same worst within 0.4 ns and 0.001 dB at every corner (settle replay, ota_gain CI run), so for CI's time they now run the narrow range only | met: pm_deg 66.4 / 67.5 / 68.3 / 65.7 deg at tt / ss_cold / ss_hot / ff_cold, cm_pm_deg 91.5 deg least (loop, extracted, sign-off run of 02:53); the worst hold phase is I4 |
 | D7 settling measured where it is easiest | settle: steps about vcm and out to vcm +-0.45 V a side and back, both edges, worst reported | met: settle_ns 70.8 / 78.5 / 79.7 / 57.9 ns, the edge steps the slower (settle, extracted, replayed with the 1 ns end guard on the sign-off run's records) |
-| D8 overload moves its own reference | overload: burst at cycles 100 to 120 of 190, reference over the 16 cycles before it, held steady within 0.1 dB; inner peaks printed; recover_us at ss_cold in CI, at ss_hot outside it | built: ss_cold 0 us (met), ss_hot 175.6 us (missed, D2; pending) (overload, schematic) |
+| D8 overload moves its own reference | overload: burst at cycles 100 to 120 of 190, past the envelope's overshoot; reference over the 16 cycles before it, held steady within 0.1 dB; inner peaks printed; since the extracted filter rings up unlike the ideal ladder, the reference is now the filter's own quarter-amplitude run (design notes, overload) | built; first form (against the ideal ladder): ss_cold 0 us, ss_hot 175.6 us (schematic); on the extracted filter that form never had a steady reference (0.49 dB spread, ss_cold), and the second form has no figure yet; outside CI (pending, recover_us) |
 | D9 T-networks carry no parasitics | estimated wire loads in the generated tnet (centre, bottom plates, a-to-b, and the plate fringe the drawn array extracts); the design script's table against a-to-b coupling | met: the table in the design notes (notch 278.76 kHz at 0 fF to 279.30 kHz at 2 fF a path; keep a-to-b under about 1 fF); the model's T-network term comes with the model |
 | D10 reset holds the CM only with the clock running | startup run 3: rst released at 20 us, clock held low until 25 us, own row startup_late_us at every corner; the interface requires the clock during reset | met: startup_late_us 3.31 / 4.85 / 4.34 us at tt / ss_cold / ss_hot (startup, extracted, sign-off run of 02:53); with the clock held the common modes sit near 1.65 V (startup, schematic) |
