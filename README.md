@@ -29,10 +29,7 @@ from the z-domain model: it is not built yet. Corners: tt (1.8 V, 27 C), ss_cold
 (1.62 V, 125 C), ff_cold (1.98 V, -40 C). Every whole-filter figure carries the solver's error (up to 0.9 dB and
 30 deg on a tone: see Simulation cost).
 
-Runs named in the table: **CI run**: `.ci/run` on a clean clone of commit 3e37674 (2026-12-24 04:15, 8 cores),
-whose circuit is this commit's; it gave no verdict (its settle stopped at 20 minutes and it was stopped after
-about 100 minutes; the bench minutes and CI's load were changed after it, see Simulation cost), so each figure of it is quoted
-from its bench's log. **Replay**: the settle records of a sign-off run of the same circuit (02:53) measured again
+Runs named in the table: **CI run**: `.ci/run` on a clean clone of commit 9d8b176 (2026-12-24 09:23 to 10:31, 8 cores, with two overload runs beside it), whose circuit and benches are this commit's: `signoff run signoff/bpf260.toml` ended with every row that failed on the pending list and one fault not caught (bias_copy, now on the pending list: see Planted faults), and its figures are quoted from its table. **Replay**: the settle records of a sign-off run of the same circuit (02:53) measured again
 by this commit's settle bench (the 1 ns end guard). **sim**: `signoff sim signoff/bpf260.toml BENCH --corner C`
 on this commit. **Block run**: the ota_ac and overload runs of the OTA and bench work (schematic, this OTA).
 
@@ -41,7 +38,7 @@ on this commit. **Block run**: the ota_ac and overload runs of the OTA and bench
 | function_tt_db: transistors against the ideal ladder, worst of narrow 260, wide 260, wide 255 kHz (100 cycles from reset) | at most 1.5 dB | 0.779 | | | | tone_ideal, extracted, sim (08:32; narrow 260 kHz -0.779 dB and -21.1 deg, wide 260 kHz -0.444 dB, wide 255 kHz -0.311 dB) | met |
 | sel_narrow_db (own): narrow, 260 over 255 kHz | at least 8 dB | 10.25 | | | | tone_ideal, extracted, same run (the ideal ladder gives 13.8 dB at cycle 100) | met |
 | tone: 260 kHz from reset, 200 cycles, gain over the last 20 (tone_agree_db and phase_err_deg need the model) | | -0.98 dB, -125.4 deg | -0.78 dB, -135.4 deg | -1.21 dB, -136.0 deg | +2.18 dB, -131.8 deg | tone, extracted, `make tone` (09:07), outside CI | open: the model's half |
-| settle_ns, worst of six positions, steps about vcm and to the swing's edges | at most 100 ns | 70.8 | 78.5 | 79.7 | 57.9 | settle, extracted, replay, both ranges (CI now runs the narrow range: 70.8 / 78.5 / 79.3 / 57.9) | met |
+| settle_ns, worst of six positions, steps about vcm and to the swing's edges | at most 100 ns | 70.8 | 78.5 | 79.3 | 57.9 | settle, extracted, CI run, narrow range (both ranges in the replay: within 0.4 ns, 79.7 at ss_hot) | met |
 | ota_gain_db, worst position | at least 70 dB | 76.56 | 77.28 | 71.04 | 79.14 | ota_gain, extracted, CI run (both ranges; the narrow range alone gave 76.564 at tt, sim) | met |
 | pm_deg, worst position, phase and range | at least 60 deg | 66.36 | 67.52 | 68.26 | 65.66 | loop, extracted, CI run | met (65 deg budget met) |
 | cm_pm_deg, worst position, phase and range | at least 45 deg | 91.57 | 92.70 | 92.81 | 91.52 | loop, extracted, CI run | met |
@@ -50,7 +47,7 @@ on this commit. **Block run**: the ota_ac and overload runs of the OTA and bench
 | startup_rst_us (own), ramp in reset, then release | at most 20 us | 0 | 0 | 0 | 0 | startup, extracted, CI run | met (settled before the release) |
 | startup_late_us (own), clock held low until 5 us after the release | at most 20 us | 3.31 | 4.85 | 4.34 | 2.09 | startup, extracted, CI run | met |
 | cm_err_mv (own), final output CM against vdd/2, three runs | at most 50 mV | 8.47 | 4.67 | 4.90 | 12.38 | startup, extracted, CI run | met |
-| offset_mv (own), 5 mismatch samples, untrimmed | at most 20 mV | 4.18 worst (0.08 to 4.18, sigma 1.72) | | | | offset (600 periods), extracted, sim | met |
+| offset_mv (own), 5 mismatch samples, untrimmed | at most 20 mV | 4.18 worst (0.08 to 4.18) | | | | offset (600 periods), extracted, CI run | met |
 | recover_us (own), after a 2x burst | at most 150 us | | 0 (schematic, first form) | 175.6 (schematic, first form) | | overload, outside CI (`make overload`); the first form, against the ideal ladder, gave no figure on the extracted filter (its reference never steady: design notes); the form against the filter's own quarter-amplitude run has no figure yet | open (pending) |
 | swing_drop_db (own), gain at vcm +-0.45 V against vcm | at most 6 dB | 3.43 | 5.72 | 9.60 | 2.85 | ota_ac, schematic, block run | missed at ss_hot after three recorded attempts (pending) |
 | gap_ns / gap_max_ns (own), non-overlap | 2 to 5 ns | 3.26 | 3.18 | 4.04 | 2.72 | clkgen, schematic, CI run | met |
@@ -65,10 +62,12 @@ on this commit. **Block run**: the ota_ac and overload runs of the OTA and bench
 
 Planted faults: bias_master_ratio (the master bias diode with one finger in four) against idd_ma, in CI;
 layout_cut_net (one via of the drawn integrator left out) against LVS in signoff/integ.toml, in CI (caught in the
-integ sign-off run of 02:21); bias_copy (position 6's bias copy at half current) against settle_ns, in CI:
-settle_ns 115.58 ns at ss_hot with the fault (I6; the other five positions 71.0 to 75.3 ns) against 100 ns
-(`signoff sim signoff/bpf260.toml settle --corner ss_hot` on a copy with the patch applied, extracted integ,
-2026-12-24 08:17).
+integ sign-off run of 02:21); bias_copy (position 6's bias copy at half current) against settle_ns, in CI but
+not caught there: with the fault settle_ns is 115.58 ns at ss_hot (I6; the other five positions 71.0 to 75.3 ns)
+against 100 ns (`signoff sim signoff/bpf260.toml settle --corner ss_hot` on a copy with the patch applied,
+extracted integ, 08:17), but in the CI run the fault's ss_cold settle run ended in the bench's steadiness error
+(a common mode moved 3.04 mV over the measured periods against the bench's 3 mV; 2.80 mV without the fault),
+and the sign-off counts a run without a value as no catch (signoff/pending, bpf260:faults:bias_copy).
 
 ## The drawn integrator
 
@@ -170,5 +169,6 @@ is the machine's total and the longest single run. CI keeps tone_ideal (two 1,57
 runs at four corners, 820 periods a corner), offset (five samples of 640 periods), idd, the block benches at four
 corners and the two faults' reruns (idd at tt; settle at four corners), about 12,000 whole-filter periods. Left
 out for time, each in signoff/pending with what it showed: the tone bench (`make tone`, 3,117 periods a corner),
-overload (`make overload`, 2 x 2,960 periods a corner) and psrr (`make psrr`). CI_TIME_LINE
+overload (`make overload`, 2 x 2,960 periods a corner) and psrr (`make psrr`). The CI run above took 68 minutes on 8 cores (352 CPU-minutes), against the 90-minute bound of the
+plan and over the 30-minute aim.
 On 2 cores the same work would take about four times as long, past CI's limit.
