@@ -16,7 +16,7 @@ schematic or extracted (the drawn integrator in all six positions) for each figu
 | R6 inner resonators clip before the output | design script's node-peak table (every integrator scaled to the output's peak, both ranges); bench overload at ss_cold and ss_hot, own row recover_us, inner peaks printed | scaling met in the design script; overload at ss_cold: recover_us 0 us (overload's first form, schematic); on the extracted filter no figure yet (D8; pending, recover_us) |
 | R7 clock margin unmeasured | bench clkgen, own rows gap_ns, gap_max_ns, order_ns, width_ns at every corner | met at all four corners: gap 2.60 ns (ff_cold) to 3.92 ns (ss_hot), order 1.61 ns least, width 113.3 ns least (clkgen, schematic) |
 | R8 switch resistance budget | bench tgate_ron, own row ron_max_ohm; bench settle (real switches) | ron_max_ohm 1247 Ohm at ss_cold, 2 Ron Cs 2.0 ns (tgate_ron, schematic); settle_ns 59.5 ns worst (ss_hot, I6) with the real switches (settle, schematic, sign-off run) |
-| R9 bias fault and the five unchecked bias copies | benches settle, ota_gain, loop: worst of six positions, each with its bias copy; fault bias_master_ratio caught by idd_ma; fault bias_copy (one position's copy) caught by settle_ns | met on the extracted integ: settle, ota_gain and loop print the worst of six positions with their bias copies at every corner (README); fault bias_master_ratio caught by idd_ma in CI; the per-copy fault bias_copy is a [[fault]] in CI against settle_ns (115.58 ns at ss_hot with the fault, I6, against 100 ns: settle, extracted, `signoff sim` on a patched copy, 08:17) |
+| R9 bias fault and the five unchecked bias copies | benches settle, ota_gain, loop: worst of six positions, each with its bias copy; fault bias_master_ratio caught by idd_ma; fault bias_copy (one position's copy) caught by settle_ns | met on the extracted integ: settle, ota_gain and loop print the worst of six positions with their bias copies at every corner (README); fault bias_master_ratio caught by idd_ma in CI; the per-copy fault bias_copy is a [[fault]] in CI against settle_ns: 115.58 ns at ss_hot with the fault, I6, against 100 ns (settle, extracted, `signoff sim` on a patched copy, 08:17), but not caught in the CI run of 09:23, whose ss_cold fault run ended in the settle bench's steadiness error (3.04 mV against 3 mV; 2.80 mV without the fault): pending, bpf260:faults:bias_copy |
 | R10 CI time | speed probe (seconds per clock period, whole filter, tt) and CI wall time, both in the README | budget not met: 0.65 to 0.68 s a period (800-period probes, schematic, machine full); CI estimated at 90 to 110 minutes on 8 cores (README, Simulation cost; pending sim-cost) |
 | R11 OTA noise above kT/C | dr_db (model, stretch) with the noise breakdown | open: comes with the model (pending) |
 | R12 vcm = vdd/2 +-30 mV, settled within 10 us | bias cell (vcm divider, 2 x 5 kOhm after a start-up failure: design notes); startup bench (output common modes against vdd/2, own row cm_err_mv) | met: final output common modes within 22 mV of vdd/2 at every corner (startup, schematic, sign-off run) |
