@@ -48,7 +48,7 @@ on this commit. **Block run**: the ota_ac and overload runs of the OTA and bench
 | startup_late_us (own), clock held low until 5 us after the release | at most 20 us | 3.31 | 4.85 | 4.34 | 2.09 | startup, extracted, CI run | met |
 | cm_err_mv (own), final output CM against vdd/2, three runs | at most 50 mV | 8.47 | 4.67 | 4.90 | 12.38 | startup, extracted, CI run | met |
 | offset_mv (own), 5 mismatch samples, untrimmed | at most 20 mV | 4.18 worst (0.08 to 4.18) | | | | offset (600 periods), extracted, CI run | met |
-| recover_us (own), after a 2x burst | at most 150 us | | 0 (schematic, first form) | 175.6 (schematic, first form) | | overload, outside CI (`make overload`); the first form, against the ideal ladder, gave no figure on the extracted filter (its reference never steady: design notes); the form against the filter's own quarter-amplitude run has no figure yet | open (pending) |
+| recover_us (own), after a 2x burst | at most 150 us | | 0 (schematic, first form) | 175.6 (schematic, first form) | | overload, outside CI (`make overload`); the first form, against the ideal ladder, gave no figure on the extracted filter (its reference never steady: design notes); against the filter's own quarter-amplitude run none either (its reference wanders 0.15 / 0.12 dB at ss_cold / ss_hot against 0.1 dB; the whole run within -0.36 to +0.25 dB of 0: `make overload`, 11:00) | open (pending) |
 | swing_drop_db (own), gain at vcm +-0.45 V against vcm | at most 6 dB | 3.43 | 5.72 | 9.60 | 2.85 | ota_ac, schematic, block run | missed at ss_hot after three recorded attempts (pending) |
 | gap_ns / gap_max_ns (own), non-overlap | 2 to 5 ns | 3.26 | 3.18 | 4.04 | 2.72 | clkgen, schematic, CI run | met |
 | order_ns (own), early before late | at least 1 ns | 2.03 | 1.96 | 2.53 | 1.69 | clkgen, schematic, CI run | met |
