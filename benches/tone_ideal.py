@@ -12,8 +12,8 @@ The narrow range is still ringing up there (its envelope time constant is some 1
 13.8 dB against 16.5 dB (ideal ladder, this stimulus, run beside this bench's change). Both sides of the
 comparison run the same stimulus from the same start, so the error is the transistors' own; a transistor ladder
 whose poles sit off the ideal ones rings up differently, which can only add to err_db. The runs are half of the
-200 cycles that the tone bench takes at every corner (row tone_agree_db), since sign-off runs a command bench on
-one core and its two runs one after the other.
+200 cycles that the tone bench takes at every corner (row tone_agree_db), for CI's time: at 200 cycles this
+bench's two filter runs were the longest of the sign-off (design notes, CI over its time).
 
     err_db         worst |amplitude error| of narrow 260 kHz, wide 260 kHz and wide 255 kHz (function_tt_db)
     sel_narrow_db  narrow range, transistors: 260 kHz over 255 kHz amplitude, dB (own row: at least 8)
