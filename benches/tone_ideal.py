@@ -11,7 +11,7 @@ The narrow range is still ringing up there (its envelope time constant is some 1
 260 kHz amplitude fitted at cycle 100 is 1.3 % under its figure at cycle 200, and its 260 over 255 kHz ratio is
 13.8 dB against 16.5 dB (ideal ladder, this stimulus, run beside this bench's change). Both sides of the
 comparison run the same stimulus from the same start, so the error is the transistors' own; a transistor ladder
-whose poles sit off the ideal ones rings up differently, which can only add to err_db. The runs are half of the
+whose poles sit off the ideal ones rings up differently, and that difference is counted in err_db too. The runs are half of the
 200 cycles that the tone bench takes at every corner (row tone_agree_db), for CI's time: at 200 cycles this
 bench's two filter runs were the longest of the sign-off (design notes, CI over its time).
 
