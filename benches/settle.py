@@ -22,8 +22,8 @@ One transient a corner and range, of the cells as the sign-off netlist gives the
   recovery after the release would take most of the run; how the filter comes out of reset is the startup
   bench's. Even so vcm and the common modes creep by a few mV over the run (printed), so the steps are measured
   late and checked for steadiness.
-- the steps: after 1 idle period, each sample moves the differential output from one level of LEVELS to the next
-  (sample = level step x Ci/Cs; a 0.5 V step takes 1.233 V): first 28 steps of +-0.5 V between +-0.25 V about
+- the steps: after IDLE periods, each sample moves the differential output from one level of LEVELS to the next
+  (sample = level step x Ci/Cs; a 0.5 V step takes 1.233 V): first 20 steps of +-0.5 V between +-0.25 V about
   vcm, then between +0.4 and +0.9 V (the top edge, vcm +0.45 V a side), then between -0.4 and -0.9 V (the bottom
   edge). Measured (MEASURED): the last eight about vcm, four of each sign, and the last four at each edge (two
   steps out to the edge, two back). Every measured step must end within LEVEL_TOL of its nominal level, and the
@@ -56,15 +56,19 @@ from model import measure
 
 T = 250e-9
 RESET = 1             # period with rst high
-IDLE = 1              # period after the release with no input step
+IDLE = 17             # periods after the release with no input step: the common modes' recovery from reset
+                      # (vcm 148 mV over vdd/2 after the release at ss_cold) has a tail of tens of periods,
+                      # which the steadiness check must not see: with 1 idle period the outputs' common modes
+                      # moved up to 2.80 mV over the measured periods, with 17 at most 1.05 to 1.38 mV a
+                      # corner (settle, extracted, signoff sim of 2026-12-24 15:40)
 EDGE = 0.9            # differential output at the swing's edge: vcm +-0.45 V a side
-# differential output level (V) after each dump: 28 steps about vcm, then out to the top edge and back four
+# differential output level (V) after each dump: 20 steps about vcm, then out to the top edge and back four
 # times, then to the bottom edge and back four times; the steps into 0.4 V and -0.4 V from 0.25 and -0.1 V are
 # approaches, not measured
-LEVELS = ([0.25 * (-1) ** n for n in range(28)] + [0.25, 0.4] + [EDGE, 0.4] * 4 +
+LEVELS = ([0.25 * (-1) ** n for n in range(20)] + [0.25, 0.4] + [EDGE, 0.4] * 4 +
           [-0.1, -0.4] + [-EDGE, -0.4] * 4)
 STEPS = len(LEVELS) - 1
-MEASURED = {"centre": range(20, 28), "top": range(34, 38), "bottom": range(44, 48)}
+MEASURED = {"centre": range(12, 20), "top": range(26, 30), "bottom": range(36, 40)}
 CM_DRIFT = 3e-3       # V: vcm and the output common modes over the first and the last measured period
 LEVEL_TOL = 0.05      # V: every measured step ends this close to its nominal level
 # bw and the figure-name suffix. Both ranges' loads were run (design review D6) and gave the same worst within
