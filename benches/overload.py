@@ -2,10 +2,13 @@
 least, and at ss_hot (1.62 V, 125 C), where the OTA's swing collapses.
 
 The whole filter from reset (released at 10 us), narrow range, driven at 260 kHz by 0.5 Vrms differential (the
-interface's largest input) through 1 kOhm a side, for 190 cycles of the tone. From cycle 100 to 120 the amplitude
-doubles, then returns to 0.5 Vrms for 70 cycles. Cycle 100 is 385 us into the ring-up, past the envelope's
-overshoot (ideal ladder: its peak near cycle 70), so the burst meets the envelope near its steady level; the burst
-reaches the output late (its peak there near cycle 145), so recover_us contains the ladder's own delay.
+interface's largest input) through 1 kOhm a side, for 340 cycles of the tone. From cycle 250 to 270 the amplitude
+doubles, then returns to 0.5 Vrms for 70 cycles. The ladder's slowest poles ring the envelope up with a beat of
+about 70 cycles that dies out only slowly: the ideal ladder's 4-cycle amplitude, this stimulus without the burst,
+moves by -0.44 dB over cycles 90 to 100, by -0.09 dB over 170 to 180, and stays within 0.03 dB of its final level
+from cycle 230 on (a run of the ideal ladder alone, 400 cycles). A reference taken inside that beat moves with it
+(design notes, overload), so the burst comes after it. The burst reaches the output late, so recover_us contains
+the ladder's own delay.
 
 The reference is the transistor filter itself: a second run of the same filter takes the same stimulus at a quarter
 of the amplitude (0.125 Vrms, 0.25 Vrms in the burst), where nothing clips, and the error is 20 log10 (full /
@@ -16,14 +19,14 @@ differently and their ratio swung by 0.5 dB over cycles 84 to 100 (ss_cold; desi
 ladder still runs the same stimulus, for the log. Both transistor runs go side by side; outputs are read once a
 period (end of p2).
 
-The reference is the mean error of the windows that lie within the 20 cycles before the burst (ending at cycles 84
-to 100); it must be steady there within 0.1 dB (max - min), or the bench fails, since a reference taken on a
+The reference is the mean error of the windows that lie within the 20 cycles before the burst (ending at cycles 234
+to 250); it must be steady there within 0.1 dB (max - min), or the bench fails, since a reference taken on a
 moving error would move the figure with the instant chosen.
 
     ref_err_db    |reference|: the compression at 0.5 Vrms against the quarter-amplitude run, dB
-    burst_db      error at the end of the burst (window ending at cycle 120), dB
+    burst_db      error at the end of the burst (window ending at cycle 270), dB
     burst_dev_db  the largest move of the error from the reference, from the burst on, dB
-    recover_us    from the end of the burst (cycle 120) until the error is back within 0.5 dB of the reference for
+    recover_us    from the end of the burst (cycle 270) until the error is back within 0.5 dB of the reference for
                   good (0 if it never left); the 4-cycle window adds up to 15 us of its own
     peak_inner_v  the largest differential peak of the inner integrators I1 to I5 (o1 to o5) over the whole run,
                   read once a period; the log gives each, a side against the 0.45 V swing, and I6's, and
@@ -43,8 +46,8 @@ from model import measure
 
 FREQ = 260e3
 AMP = 0.5 * math.sqrt(2)            # 0.5 Vrms differential, peak
-B0, B1 = 100, 120                   # burst, in cycles of the tone
-TOTAL = 190
+B0, B1 = 250, 270                   # burst, in cycles of the tone: after the ring-up's beat (above)
+TOTAL = 340
 REF_CYCLES = 20                     # the reference: windows within the 20 cycles before the burst
 WINDOW = 4                          # cycles a window
 STEADY_DB = 0.1
