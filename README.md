@@ -26,8 +26,8 @@ Each figure names its run and says extracted (the drawn integrator's extracted n
 positions, with the clock generator, bias, bw switches and T-network array as schematics with junction areas
 and estimated wire loads), schematic (every block as schematic) or ideal (the ideal-element ladder). No figure is
 from the z-domain model: it is not built yet. Corners: tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C), ss_hot
-(1.62 V, 125 C), ff_cold (1.98 V, -40 C). Every whole-filter figure carries the solver's error (up to 0.9 dB and
-30 deg on a tone: see Simulation cost).
+(1.62 V, 125 C), ff_cold (1.98 V, -40 C). Every whole-filter figure carries the solver's error (0.16 dB and a few
+degrees on a tone at tt against tighter tolerances: see Simulation cost).
 
 Runs named in the table: **CI run**: `.ci/run` on a clean clone of commit 9d8b176 (2026-12-24 09:23 to 10:31, 8 cores, with two overload runs beside it), whose circuit and benches are this commit's: `signoff run signoff/bpf260.toml` ended with every row that failed on the pending list and one fault not caught (bias_copy, now on the pending list: see Planted faults), and its figures are quoted from its table. **Replay**: the settle records of a sign-off run of the same circuit (02:53) measured again
 by this commit's settle bench (the 1 ns end guard). **sim**: `signoff sim signoff/bpf260.toml BENCH --corner C`
@@ -57,7 +57,7 @@ on this commit. **Block run**: the ota_ac and overload runs of the OTA and bench
 | model_ideal_db: design's z-domain response against the ideal ladder | at most 0.1 dB | 0.0077 | | | | model_ideal, ideal elements, CI run | met |
 | alias_db (own): gain from n x 4 MHz +-260 kHz | within +-1.5 dB | +0.115 | | | | alias, ideal elements, CI run | met (the interface asks the source for 50 dB there) |
 | integ_gain_db (signoff/integ.toml): OTA gain inside the drawn cell | at least 70 dB | 77.94 | | 74.71 | 79.47 | integ_gain, extracted, `signoff run signoff/integ.toml` of 02:21 on this layout | met; SIGNOFF PASS |
-| psrr_db (stretch) | at least 30 dB | | | | | psrr: outside CI (design/psrr.toml) | not run on this design (pending) |
+| psrr_db (stretch), 3 mismatch samples | at least 30 dB | 4.78 worst (4.78 to 23.48) | | | | psrr, extracted, `signoff sim design/psrr.toml psrr --corner tt --samples 3` (17:07), outside CI; trace of the worst sample in the design notes | missed (stretch; pending) |
 | center, bandwidths, ripples, rejection, notch, dr_db, max_pole_radius | | | | | | model | open: the model is not built (design script, unit counts: 259.9 kHz, 6.45 / 12.9 kHz, 0.54 / 0.53 dB, 60.2 dB, 278.8 kHz) |
 
 Planted faults: bias_master_ratio (the master bias diode with one finger in four) against idd_ma, in CI;
@@ -159,9 +159,11 @@ tone_ideal's 1,579-period runs took 27 minutes, the tone bench's 3,117-period ru
 ss_cold the slowest). A larger largest time step did not help: the time points sit at the clock edges (design
 notes). ngspice's default trtol costs 1.7 times as much, reltol 1e-4 5.5 times, and KLU was slower still.
 
-Those tolerances cost accuracy: an 800-period tone moves by up to 0.9 dB and 30 deg between the set above and
-reltol 1e-4 (design notes, whole-filter figures carry the solver's error), so every whole-filter figure in the
-table is read with that error; a tighter set would take a 200-cycle tone run to about 3 hours a corner. Both stay
+Those tolerances cost some accuracy: on the extracted filter an 800-period tone at tt moves by 0.16 dB and 0.7
+deg between the set above and reltol 1e-4, and reltol 3e-4 lies 5 deg off both (probe runs of 2026-12-24 15:54 to
+17:35: design notes, solver error on the extracted filter; on the first-cut OTA it was 0.9 dB and 30 deg).
+reltol 1e-4 costs 6 times as much (7.19 s a period beside other runs), which would take a 200-cycle tone run past
+6 hours a corner. The budget's three recorded attempts are docs/attempts/sim-cost-1.md to -3.md; both items stay
 open in signoff/pending (sim-cost, sim-accuracy).
 
 CI: the sign-off runs its jobs side by side and a command bench runs its own decks side by side, so what counts

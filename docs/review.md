@@ -16,7 +16,7 @@ schematic or extracted (the drawn integrator in all six positions) for each figu
 | R6 inner resonators clip before the output | design script's node-peak table (every integrator scaled to the output's peak, both ranges); bench overload at ss_cold and ss_hot, own row recover_us, inner peaks printed | scaling met in the design script; overload at ss_cold: recover_us 0 us (overload's first form, schematic); on the extracted filter no figure yet (D8; pending, recover_us) |
 | R7 clock margin unmeasured | bench clkgen, own rows gap_ns, gap_max_ns, order_ns, width_ns at every corner | met at all four corners: gap 2.60 ns (ff_cold) to 3.92 ns (ss_hot), order 1.61 ns least, width 113.3 ns least (clkgen, schematic) |
 | R8 switch resistance budget | bench tgate_ron, own row ron_max_ohm; bench settle (real switches) | ron_max_ohm 1247 Ohm at ss_cold, 2 Ron Cs 2.0 ns (tgate_ron, schematic); settle_ns 59.5 ns worst (ss_hot, I6) with the real switches (settle, schematic, sign-off run) |
-| R9 bias fault and the five unchecked bias copies | benches settle, ota_gain, loop: worst of six positions, each with its bias copy; fault bias_master_ratio caught by idd_ma; fault bias_copy (one position's copy) caught by settle_ns | met on the extracted integ: settle, ota_gain and loop print the worst of six positions with their bias copies at every corner (README); fault bias_master_ratio caught by idd_ma in CI; the per-copy fault bias_copy is a [[fault]] in CI against settle_ns: 115.58 ns at ss_hot with the fault, I6, against 100 ns (settle, extracted, `signoff sim` on a patched copy, 08:17), but not caught in the CI run of 09:23, whose ss_cold fault run ended in the settle bench's steadiness error (3.04 mV against 3 mV; 2.80 mV without the fault): pending, bpf260:faults:bias_copy |
+| R9 bias fault and the five unchecked bias copies | benches settle, ota_gain, loop: worst of six positions, each with its bias copy; fault bias_master_ratio caught by idd_ma; fault bias_copy (one position's copy) caught by settle_ns | met on the extracted integ: settle, ota_gain and loop print the worst of six positions with their bias copies at every corner (README); fault bias_master_ratio caught by idd_ma in CI; fault bias_copy against settle_ns: with it I6 settles in 115.92 / 117.65 / 115.58 / 108.87 ns at tt / ss_cold / ss_hot / ff_cold against 100 ns (settle, extracted, `signoff sim` on a patched copy, 2026-12-24 15:40 to 16:10), once the settle bench's steadiness margin was mended (design notes, a planted fault lost to the settle bench's steadiness check); in CI: see the README's planted faults |
 | R10 CI time | speed probe (seconds per clock period, whole filter, tt) and CI wall time, both in the README | budget not met: 0.65 to 0.68 s a period (800-period probes, schematic, machine full); CI estimated at 90 to 110 minutes on 8 cores (README, Simulation cost; pending sim-cost) |
 | R11 OTA noise above kT/C | dr_db (model, stretch) with the noise breakdown | open: comes with the model (pending) |
 | R12 vcm = vdd/2 +-30 mV, settled within 10 us | bias cell (vcm divider, 2 x 5 kOhm after a start-up failure: design notes); startup bench (output common modes against vdd/2, own row cm_err_mv) | met: final output common modes within 22 mV of vdd/2 at every corner (startup, schematic, sign-off run) |
@@ -26,7 +26,7 @@ schematic or extracted (the drawn integrator in all six positions) for each figu
 | C2 inputs near n x 4 MHz alias into the passband at full gain | bench alias (ideal-element ladder, tones at 3.74, 4.26, 7.74, 8.26 MHz): the gain there, own row alias_db; the interface (the bpf260 cell's pin list and the README's interface table) asks the source for 50 dB of attenuation around n x 4 MHz +-260 kHz; rejection_db unchanged | held: +0.115 dB from 3.74, 4.26, 7.74 and 8.26 MHz, the same as at 260 kHz (alias, ideal elements); requirement written into the interface; the datasheet, not built yet, must carry it (pending) |
 | D1 whole filter converges slowly at cold | 64-period probes of the whole filter with ngspice's rusage, the clock generator's NMOS at L 0.15 and 0.18 (design notes, cold convergence); the tone bench's ff_cold figure within its minutes | fixed at the cause: the kit's nfet_01v8 at its 0.15 um minimum in the clock generator; at L 0.18 ff_cold takes 1.10 s a period and 5.5 iterations a point against 7.75 s and 16.8 (probe, schematic); the clkgen rows hold at all four corners (clkgen, schematic); the tone run at ff_cold gives its figure within its minutes: 3,117 periods in 53 minutes beside six other runs, +2.18 dB (tone, extracted, `make tone` of 09:07; tt 50, ss_hot 50, ss_cold 59 minutes); the tone bench runs outside CI for CI's time (pending) |
 | D2 OTA swing collapses at 1.62 V hot | own row swing_drop_db (ota_ac, every corner); overload's recover_us at ss_cold and ss_hot (`make overload`, outside CI for its time) | open after three recorded attempts: swing_drop_db 3.4 / 5.7 / 9.6 / 2.9 dB at tt / ss_cold / ss_hot / ff_cold against 6 dB (ota_ac, schematic; 27 dB at ss_hot before), the attempts in the row's out_of_reach list; recover_us at ss_hot 175.6 us against 150 (overload's first form, schematic); the same cause misses at the ff 125 C 1.62 V crossing (design notes, crossings); all pending; the model's compression comes with the model |
-| D3 no transistor figure sees mismatch | own row offset_mv, 5 fixed-seed samples at tt (offset, now 600 periods for CI's time); psrr trace | offset met: 0.07 to 1.70 mV against 20 mV (offset, 1,200-period version, schematic; the extracted figures in the README); the psrr trace is not done: psrr is out of CI (design/psrr.toml) and its 13.7 dB sample is not traced (pending, psrr-stretch) |
+| D3 no transistor figure sees mismatch | own row offset_mv, 5 fixed-seed samples at tt (offset, now 600 periods for CI's time); psrr (3 samples, outside CI) and a trace of its worst sample with parts of the filter on a clean supply | offset met: 0.07 to 1.70 mV against 20 mV (offset, 1,200-period version, schematic; the extracted figures in the README); psrr 23.48 / 21.03 / 4.78 dB against the stretch 30 dB (psrr, extracted, 17:07); the trace (design notes, supply rejection) clears the clock generator and finds two paths of about 75 mV each, the integrators' supply and the bias cell's (vcm = vdd/2), cancelling to 6.3 mV; the imbalance that turns them differential is not traced and the tighter-tolerance rerun was not finished (pending, psrr-stretch) |
 | D4 main job runs its benches one after another | `make`: a make target per bench, run side by side on the machine's cores, wall time printed | built; its wall time on this design is not measured yet |
 | D5 crossings unrun | `make crossings` (design/crossings.toml: ff 125 C 1.62 V; ss with low res and cap; ff with high res and cap), each block's bench at the three at once | run in full (design notes, crossings, 09:31): clkgen, tgate_ron, ota_gain, loop, idd and startup met at all three; ss_lowrc and ff_highrc met throughout (settle 67.0 / 73.9 ns); at ff_hot_low swing_drop_db 9.2 dB missed and a settle edge step stops 51.5 mV short (no settle figure), the D2 cause (pending, crossings) |
 | D6 stability shown for the narrow range only | loop runs both ranges' loads and prints the worst; settle and ota_gain ran both and found the same worst within 0.4 ns and 0.001 dB at every corner (settle replay, ota_gain CI run), so for CI's time they now run the narrow range only | met: pm_deg 66.4 / 67.5 / 68.3 / 65.7 deg at tt / ss_cold / ss_hot / ff_cold, cm_pm_deg 91.5 deg least (loop, extracted, sign-off run of 02:53); the worst hold phase is I4 |
