@@ -29,7 +29,7 @@ from the z-domain model: it is not built yet. Corners: tt (1.8 V, 27 C), ss_cold
 (1.62 V, 125 C), ff_cold (1.98 V, -40 C). Every whole-filter figure carries the solver's error (0.16 dB and a few
 degrees on a tone at tt against tighter tolerances: see Simulation cost).
 
-Runs named in the table: **CI run**: `.ci/run` on a clean clone of commit 9d8b176 (2026-12-24 09:23 to 10:31, 8 cores, with two overload runs beside it), whose circuit and benches are this commit's: `signoff run signoff/bpf260.toml` ended with every row that failed on the pending list and one fault not caught (bias_copy, now on the pending list: see Planted faults), and its figures are quoted from its table. **Replay**: the settle records of a sign-off run of the same circuit (02:53) measured again
+Runs named in the table: **CI run**: `.ci/run` on a clean clone of commit 421bc88 (2026-12-24 17:50 to 19:05, 8 cores, with the overload run at ss_cold beside it for its first hour), whose circuit and benches are this commit's: `signoff run signoff/bpf260.toml` ended SIGNOFF OPEN with every row that failed on the pending list and both faults caught, and its figures are quoted from its table; every figure it shares with the CI run of 09:23 came out the same but settle's, whose bench changed (design notes, a planted fault lost to the settle bench's steadiness check). **Replay**: the settle records of a sign-off run of the same circuit (02:53) measured again
 by this commit's settle bench (the 1 ns end guard). **sim**: `signoff sim signoff/bpf260.toml BENCH --corner C`
 on this commit. **Block run**: the ota_ac and overload runs of the OTA and bench work (schematic, this OTA).
 
@@ -38,7 +38,7 @@ on this commit. **Block run**: the ota_ac and overload runs of the OTA and bench
 | function_tt_db: transistors against the ideal ladder, worst of narrow 260, wide 260, wide 255 kHz (100 cycles from reset) | at most 1.5 dB | 0.779 | | | | tone_ideal, extracted, sim (08:32; narrow 260 kHz -0.779 dB and -21.1 deg, wide 260 kHz -0.444 dB, wide 255 kHz -0.311 dB) | met |
 | sel_narrow_db (own): narrow, 260 over 255 kHz | at least 8 dB | 10.25 | | | | tone_ideal, extracted, same run (the ideal ladder gives 13.8 dB at cycle 100) | met |
 | tone: 260 kHz from reset, 200 cycles, gain over the last 20 (tone_agree_db and phase_err_deg need the model) | | -0.98 dB, -125.4 deg | -0.78 dB, -135.4 deg | -1.21 dB, -136.0 deg | +2.18 dB, -131.8 deg | tone, extracted, `make tone` (09:07), outside CI | open: the model's half |
-| settle_ns, worst of six positions, steps about vcm and to the swing's edges | at most 100 ns | 70.8 | 78.5 | 79.3 | 57.9 | settle, extracted, CI run, narrow range (both ranges in the replay: within 0.4 ns, 79.7 at ss_hot) | met |
+| settle_ns, worst of six positions, steps about vcm and to the swing's edges | at most 100 ns | 70.7 | 78.4 | 79.1 | 57.7 | settle, extracted, CI run, narrow range (both ranges in the replay of the earlier bench: within 0.4 ns) | met |
 | ota_gain_db, worst position | at least 70 dB | 76.56 | 77.28 | 71.04 | 79.14 | ota_gain, extracted, CI run (both ranges; the narrow range alone gave 76.564 at tt, sim) | met |
 | pm_deg, worst position, phase and range | at least 60 deg | 66.36 | 67.52 | 68.26 | 65.66 | loop, extracted, CI run | met (65 deg budget met) |
 | cm_pm_deg, worst position, phase and range | at least 45 deg | 91.57 | 92.70 | 92.81 | 91.52 | loop, extracted, CI run | met |
@@ -48,7 +48,7 @@ on this commit. **Block run**: the ota_ac and overload runs of the OTA and bench
 | startup_late_us (own), clock held low until 5 us after the release | at most 20 us | 3.31 | 4.85 | 4.34 | 2.09 | startup, extracted, CI run | met |
 | cm_err_mv (own), final output CM against vdd/2, three runs | at most 50 mV | 8.47 | 4.67 | 4.90 | 12.38 | startup, extracted, CI run | met |
 | offset_mv (own), 5 mismatch samples, untrimmed | at most 20 mV | 4.18 worst (0.08 to 4.18) | | | | offset (600 periods), extracted, CI run | met |
-| recover_us (own), after a 2x burst | at most 150 us | | 0 (schematic, first form) | 175.6 (schematic, first form) | | overload, outside CI (`make overload`); the first form, against the ideal ladder, gave no figure on the extracted filter (its reference never steady: design notes); against the filter's own quarter-amplitude run none either (its reference wanders 0.15 / 0.12 dB at ss_cold / ss_hot against 0.1 dB; the whole run within -0.36 to +0.25 dB of 0: `make overload`, 11:00) | open (pending) |
+| recover_us (own), after a 2x burst at cycles 250 to 270 | at most 150 us | | 0 | 0 | | overload, extracted, `signoff sim design/overload.toml overload --corner ss_cold,ss_hot` (15:45 to 18:47), outside CI (`make overload`); reference steady within 0.041 / 0.019 dB, largest move after the burst 0.465 / 0.222 dB, largest inner peak 0.975 / 0.958 V differential (o5) | met outside CI (pending: not in CI's run) |
 | swing_drop_db (own), gain at vcm +-0.45 V against vcm | at most 6 dB | 3.43 | 5.72 | 9.60 | 2.85 | ota_ac, schematic, block run | missed at ss_hot after three recorded attempts (pending) |
 | gap_ns / gap_max_ns (own), non-overlap | 2 to 5 ns | 3.26 | 3.18 | 4.04 | 2.72 | clkgen, schematic, CI run | met |
 | order_ns (own), early before late | at least 1 ns | 2.03 | 1.96 | 2.53 | 1.69 | clkgen, schematic, CI run | met |
@@ -61,13 +61,10 @@ on this commit. **Block run**: the ota_ac and overload runs of the OTA and bench
 | center, bandwidths, ripples, rejection, notch, dr_db, max_pole_radius | | | | | | model | open: the model is not built (design script, unit counts: 259.9 kHz, 6.45 / 12.9 kHz, 0.54 / 0.53 dB, 60.2 dB, 278.8 kHz) |
 
 Planted faults: bias_master_ratio (the master bias diode with one finger in four) against idd_ma, in CI;
-layout_cut_net (one via of the drawn integrator left out) against LVS in signoff/integ.toml, in CI (caught in the
-integ sign-off run of 02:21); bias_copy (position 6's bias copy at half current) against settle_ns, in CI but
-not caught there: with the fault settle_ns is 115.58 ns at ss_hot (I6; the other five positions 71.0 to 75.3 ns)
-against 100 ns (`signoff sim signoff/bpf260.toml settle --corner ss_hot` on a copy with the patch applied,
-extracted integ, 08:17), but in the CI run the fault's ss_cold settle run ended in the bench's steadiness error
-(a common mode moved 3.04 mV over the measured periods against the bench's 3 mV; 2.80 mV without the fault),
-and the sign-off counts a run without a value as no catch (signoff/pending, bpf260:faults:bias_copy).
+layout_cut_net (one via of the drawn integrator left out) against LVS in signoff/integ.toml, in CI; bias_copy
+(position 6's bias copy at half current) against settle_ns, in CI: with the fault I6 settles in 115.92 / 117.65 /
+115.58 / 108.87 ns at tt / ss_cold / ss_hot / ff_cold against 100 ns, the other five positions within 0.3 ns of
+their fault-free figures (settle, extracted, CI run). All three are caught in the CI run.
 
 ## The drawn integrator
 
@@ -171,6 +168,8 @@ is the machine's total and the longest single run. CI keeps tone_ideal (two 1,57
 runs at four corners, 820 periods a corner), offset (five samples of 640 periods), idd, the block benches at four
 corners and the two faults' reruns (idd at tt; settle at four corners), about 12,000 whole-filter periods. Left
 out for time, each in signoff/pending with what it showed: the tone bench (`make tone`, 3,117 periods a corner),
-overload (`make overload`, 2 x 2,960 periods a corner) and psrr (`make psrr`). The CI run above took 68 minutes on 8 cores (352 CPU-minutes), against the 90-minute bound of the
-plan and over the 30-minute aim.
+overload (`make overload`, 2 x 5,271 periods a corner) and psrr (`make psrr`). The CI run above took 75 minutes
+on 8 cores (440 CPU-minutes; the sign-off's spec part 63 minutes, its faults 12), with the overload run at ss_cold
+beside it for its first hour; the run of 2026-12-24 10:55 with the machine to itself took 64 minutes (413
+CPU-minutes). Both are under the 90-minute bound of the plan and over the 30-minute aim.
 On 2 cores the same work would take about four times as long, past CI's limit.

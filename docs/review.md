@@ -13,11 +13,11 @@ schematic or extracted (the drawn integrator in all six positions) for each figu
 | R3 bw switches couplings, terminations and input only | tests/test_design.py (bw doubles exactly those paths; both unit sets' responses) | met in the design script's tests; bw_wide_khz and ripple_wide_db wait for the model (pending) |
 | R4 bw exercised on transistors | bench tone_ideal: narrow 260 kHz, wide 260 and 255 kHz against the ideal ladder; own row sel_narrow_db | met: function_tt_db 0.779 dB (worst: narrow 260 kHz), narrow 255 kHz 10.25 dB under 260 kHz (tone_ideal, 100 cycles from reset, tt, extracted, `signoff sim` of 08:32); 0.426 dB and 16.8 dB on the first-cut schematic over 200 cycles (the first whole circuit's sign-off run) |
 | R5 model check blind to centre error and unstable poles | own rows phase_err_deg (tone) and max_pole_radius (model) | open: both come with the z-domain model (pending) |
-| R6 inner resonators clip before the output | design script's node-peak table (every integrator scaled to the output's peak, both ranges); bench overload at ss_cold and ss_hot, own row recover_us, inner peaks printed | scaling met in the design script; overload at ss_cold: recover_us 0 us (overload's first form, schematic); on the extracted filter no figure yet (D8; pending, recover_us) |
+| R6 inner resonators clip before the output | design script's node-peak table (every integrator scaled to the output's peak, both ranges); bench overload at ss_cold and ss_hot, own row recover_us, inner peaks printed | scaling met in the design script; overload on the extracted filter: recover_us 0 us at ss_cold and ss_hot, inner peaks at 0.5 Vrms 0.200 to 0.305 V a side, in the 2x burst up to 0.488 V a side (o5, ss_cold) (overload, extracted, 18:47; outside CI, pending recover_us) |
 | R7 clock margin unmeasured | bench clkgen, own rows gap_ns, gap_max_ns, order_ns, width_ns at every corner | met at all four corners: gap 2.60 ns (ff_cold) to 3.92 ns (ss_hot), order 1.61 ns least, width 113.3 ns least (clkgen, schematic) |
 | R8 switch resistance budget | bench tgate_ron, own row ron_max_ohm; bench settle (real switches) | ron_max_ohm 1247 Ohm at ss_cold, 2 Ron Cs 2.0 ns (tgate_ron, schematic); settle_ns 59.5 ns worst (ss_hot, I6) with the real switches (settle, schematic, sign-off run) |
 | R9 bias fault and the five unchecked bias copies | benches settle, ota_gain, loop: worst of six positions, each with its bias copy; fault bias_master_ratio caught by idd_ma; fault bias_copy (one position's copy) caught by settle_ns | met on the extracted integ: settle, ota_gain and loop print the worst of six positions with their bias copies at every corner (README); fault bias_master_ratio caught by idd_ma in CI; fault bias_copy against settle_ns: with it I6 settles in 115.92 / 117.65 / 115.58 / 108.87 ns at tt / ss_cold / ss_hot / ff_cold against 100 ns (settle, extracted, `signoff sim` on a patched copy, 2026-12-24 15:40 to 16:10), once the settle bench's steadiness margin was mended (design notes, a planted fault lost to the settle bench's steadiness check); in CI: see the README's planted faults |
-| R10 CI time | speed probe (seconds per clock period, whole filter, tt) and CI wall time, both in the README | budget not met: 0.65 to 0.68 s a period (800-period probes, schematic, machine full); CI estimated at 90 to 110 minutes on 8 cores (README, Simulation cost; pending sim-cost) |
+| R10 CI time | speed probe (seconds per clock period, whole filter, tt) and CI wall time, both in the README | budget not met after three recorded attempts (docs/attempts/sim-cost-1.md to -3.md): 0.59 s a period at tt on an idle core (extracted); CI 75 minutes on 8 cores (440 CPU-minutes) with an overload run beside it, 64 minutes alone, under the 90-minute bound; the tone bench at four corners left outside CI for it (README, Simulation cost; pending sim-cost) |
 | R11 OTA noise above kT/C | dr_db (model, stretch) with the noise breakdown | open: comes with the model (pending) |
 | R12 vcm = vdd/2 +-30 mV, settled within 10 us | bias cell (vcm divider, 2 x 5 kOhm after a start-up failure: design notes); startup bench (output common modes against vdd/2, own row cm_err_mv) | met: final output common modes within 22 mV of vdd/2 at every corner (startup, schematic, sign-off run) |
 | R13 loop bench missed the hold phase | bench loop: both phases, both loops, operating point from a settled clocked transient, worst of six positions | met: pm_deg 65.7 deg worst (ff_cold, I4 hold), cm_pm_deg 91.5 deg worst, both ranges (loop, extracted, CI run of 04:15); the 65 deg budget is met at every corner |
@@ -31,6 +31,6 @@ schematic or extracted (the drawn integrator in all six positions) for each figu
 | D5 crossings unrun | `make crossings` (design/crossings.toml: ff 125 C 1.62 V; ss with low res and cap; ff with high res and cap), each block's bench at the three at once | run in full (design notes, crossings, 09:31): clkgen, tgate_ron, ota_gain, loop, idd and startup met at all three; ss_lowrc and ff_highrc met throughout (settle 67.0 / 73.9 ns); at ff_hot_low swing_drop_db 9.2 dB missed and a settle edge step stops 51.5 mV short (no settle figure), the D2 cause (pending, crossings) |
 | D6 stability shown for the narrow range only | loop runs both ranges' loads and prints the worst; settle and ota_gain ran both and found the same worst within 0.4 ns and 0.001 dB at every corner (settle replay, ota_gain CI run), so for CI's time they now run the narrow range only | met: pm_deg 66.4 / 67.5 / 68.3 / 65.7 deg at tt / ss_cold / ss_hot / ff_cold, cm_pm_deg 91.5 deg least (loop, extracted, sign-off run of 02:53); the worst hold phase is I4 |
 | D7 settling measured where it is easiest | settle: steps about vcm and out to vcm +-0.45 V a side and back, both edges, worst reported | met: settle_ns 70.8 / 78.5 / 79.7 / 57.9 ns, the edge steps the slower (settle, extracted, replayed with the 1 ns end guard on the sign-off run's records) |
-| D8 overload moves its own reference | overload: burst at cycles 100 to 120 of 190, past the envelope's overshoot; reference over the 16 cycles before it, held steady within 0.1 dB; inner peaks printed; since the extracted filter rings up unlike the ideal ladder, the reference is now the filter's own quarter-amplitude run (design notes, overload) | built; first form (against the ideal ladder): ss_cold 0 us, ss_hot 175.6 us (schematic); on the extracted filter that form never had a steady reference (0.49 dB spread, ss_cold), and the second form has no figure yet; outside CI (pending, recover_us) |
+| D8 overload moves its own reference | overload: reference held steady within 0.1 dB over the 16 cycles before the burst; inner peaks printed; the reference is the filter's own quarter-amplitude run (the extracted filter rings up unlike the ideal ladder), and the burst is at cycles 250 to 270 of 340, after the ring-up's beat (design notes, overload) | met outside CI: recover_us 0 us at ss_cold and ss_hot, reference steady within 0.041 / 0.019 dB (overload, extracted, 18:47); the earlier forms gave no figure on the extracted filter (reference spread 0.49 dB against the ideal ladder; 0.15 / 0.12 dB with the burst at cycle 100); not in CI for its time (pending, recover_us) |
 | D9 T-networks carry no parasitics | estimated wire loads in the generated tnet (centre, bottom plates, a-to-b, and the plate fringe the drawn array extracts); the design script's table against a-to-b coupling | met: the table in the design notes (notch 278.76 kHz at 0 fF to 279.30 kHz at 2 fF a path; keep a-to-b under about 1 fF); the model's T-network term comes with the model |
 | D10 reset holds the CM only with the clock running | startup run 3: rst released at 20 us, clock held low until 25 us, own row startup_late_us at every corner; the interface requires the clock during reset | met: startup_late_us 3.31 / 4.85 / 4.34 us at tt / ss_cold / ss_hot (startup, extracted, sign-off run of 02:53); with the clock held the common modes sit near 1.65 V (startup, schematic) |
