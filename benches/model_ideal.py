@@ -2,7 +2,7 @@
 switched ladder in ngspice (design review R2).
 
 Both ranges: the ladder's response to a one-sample pulse over 1.5 ms (6000 clock periods), sampled once a period
-where I6 holds its result; its DTFT against the z-domain response of the same unit counts (design/ladder.py).
+where I6 holds its result; its DTFT against the z-domain model's response of the same unit counts (model/ladder.py).
 The error is taken across each range's passband (between its -3 dB edges) and the worse range is printed:
 
     max_err_db       worst |dB(ngspice) - dB(model)| in the two passbands
@@ -17,8 +17,7 @@ import numpy as np
 
 from run import ROOT, folder, ngspice_all  # noqa: F401  (ROOT puts the project on sys.path)
 import ideal_ladder
-from design import ladder
-from model import measure
+from model import ladder, measure
 
 START = ideal_ladder.PULSE_PERIOD + 1  # sample k (t = k T) holds I6's result of period k - 1; the pulse enters at 21
 
@@ -52,7 +51,7 @@ def main():
         h = pulse_response(work / f"pulse_{rng}.txt")
         tails.append(np.max(np.abs(h[-100:])) / np.max(np.abs(h)))
         spice_db = 20 * np.log10(np.abs(dtft(h, f)))
-        model_db = 20 * np.log10(np.abs(ladder.response(ladder.paths_from_units(data, rng == "wide"), f)[ladder.OUTPUT - 1]))
+        model_db = 20 * np.log10(np.abs(ladder.response(ladder.from_units(data, rng == "wide"), f)[ladder.OUTPUT - 1]))
         lo, hi = measure.band_edges(f, model_db)
         band = (f >= lo) & (f <= hi)
         errors[rng] = float(np.max(np.abs(spice_db[band] - model_db[band])))

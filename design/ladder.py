@@ -20,7 +20,8 @@ The chain, each step an equation below:
    I3 (X2), I5 (Z3) settle in p2 (resonator 2 swapped against 1 and 3), so every direct path joins same-phase
    integrators. The terminations -(B/s) X1 and -(B/s) X3 have no same-phase quadrature: each is half a
    zero-delay damping capacitor (x[n+1]) and half a full-delay one (x[n]), whose mean is x[n+1/2] cos(wT/2);
-   the cos(w0 T/2) is divided out.
+   the cos(w0 T/2) is divided out. The ladder's z-domain equations (the charge balance of each phase) are the
+   model's (model/ladder.py); this script builds its paths and reads its response.
 4. Dynamic-range scaling: resonators 1 and 2 are scaled so that their peak over frequency, in both ranges,
    equals the output's; Cs/Ci stays the same in every resonator.
 5. Range select: wide doubles B in the couplings, the terminations and the input; the zero paths keep k.
@@ -41,6 +42,9 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 from model import measure  # noqa: E402
+from model import ladder as zmodel  # noqa: E402
+from model.ladder import (FCLK, T, PHASE, ROLE, RESONATOR, OUTPUT, Branch, check_phases, effective,  # noqa: E402,F401
+                          paths_from_units, pole_radius, response, state_matrices, unit_farad)
 
 # ---- 1. Prototype -------------------------------------------------------------------------------------------
 # Element values of the third-order elliptic lowpass, family C03 of R. Saal, "The design of filters using the
@@ -54,8 +58,6 @@ C2 = 0.0216
 C3 = 1.579
 RS = RL = 1.0
 
-FCLK = 4.000e6
-T = 1 / FCLK
 F0 = 260e3             # centre: geometric mean of the ripple band edges, digital frequency
 B_RIPPLE = 5.55e3      # ripple bandwidth, narrow range (the plan's, which reproduces the 1982 chip's)
 CI_UNITS = 37          # integrating capacitor, units per side
@@ -63,15 +65,6 @@ CS_UNITS = 15          # sampling capacitor: 15/37 = 0.4054 against w0a T = 0.40
 UNIT_W = UNIT_L = 5.0  # unit cap_mim_m3_1, um (2 fF/um2 on (w + 0.15)(l + 0.15): 53 fF)
 TEE_LIMIT = 1 / 50     # a path under Ci/50 becomes a T-network
 TEE_TOL = 0.01         # largest relative error of a T-network's Ceff (3% moves the ripple under 0.1 dB)
-PHASE = {1: "p1", 2: "p2", 3: "p2", 4: "p1", 5: "p2", 6: "p1"}
-ROLE = {1: "X1", 2: "Z1", 3: "X2", 4: "Z2", 5: "Z3", 6: "X3"}
-RESONATOR = {1: 1, 2: 1, 3: 2, 4: 2, 5: 3, 6: 3}
-OUTPUT = 6
-
-
-def unit_farad(w=UNIT_W, l=UNIT_L):
-    """cap_mim_m3_1 of the kit at typical: 2 fF/um2 on (w + dw)(l + dw), dw = 0.15 um."""
-    return 2e-15 * (w + 0.15) * (l + 0.15)
 
 
 def prototype_gain(omega):
@@ -85,26 +78,7 @@ def prototype_gain(omega):
     return np.array(out)
 
 
-# ---- 2./3. Branches of the SC ladder -----------------------------------------------------------------------
-@dataclasses.dataclass
-class Branch:
-    """One capacitor path into integrator dest. kind: 'direct' (unswitched: y_dest += g v_src),
-    'switched' (sampled at the end of the other phase, dumped in dest's phase: dy = g v_src(sampled)),
-    'zerodelay' (charged in dest's phase from the new value: dy = g v_src(new)). src is 1..6 or 'in'."""
-
-    name: str
-    dest: int
-    src: object
-    kind: str
-    g: float
-    doubled: bool = False
-    units: dict = None
-
-    @property
-    def ratio(self):
-        return abs(self.g)
-
-
+# ---- 2./3. Branches of the SC ladder (Branch: model/ladder.py) -------------------------------------------
 def warp(f):
     """LDI frequency mapping: the analog frequency that a digital one stands for, (1/(pi T)) sin(pi f T)."""
     return np.sin(np.pi * np.asarray(f) * T) / (np.pi * T)
@@ -149,71 +123,6 @@ def branches(w0a, ba, wide=False, cs_ratio=None):
         Branch("zz31", 2, 5, "direct", -k1), Branch("zz13", 5, 2, "direct", -k3),
     ]
     return paths
-
-
-def check_phases(paths):
-    """Every direct and zero-delay path joins integrators that settle in the same phase (the phase plan)."""
-    for p in paths:
-        if p.kind in ("direct", "zerodelay") and PHASE[p.src] != PHASE[p.dest]:
-            raise ValueError(f"{p.name}: {p.kind} path from I{p.src} ({PHASE[p.src]}) into I{p.dest} ({PHASE[p.dest]})")
-
-
-# ---- the exact z-domain response of the ideal ladder --------------------------------------------------------
-def state_matrices(paths):
-    """S[n] = Phi S[n-1] + Gamma u[n], S = outputs of I1..I6 after period n (p1 then p2); u sampled at the end
-    of p2 of period n-1, before p1 of period n. Charge equations of each phase, solved for its integrators."""
-    check_phases(paths)
-    a_set = [i for i in range(1, 7) if PHASE[i] == "p1"]
-    b_set = [i for i in range(1, 7) if PHASE[i] == "p2"]
-
-    def phase(dests, others):
-        n = len(dests)
-        lhs, own, other, inp = np.eye(n), np.eye(n), np.zeros((n, len(others))), np.zeros(n)
-        for p in paths:
-            if p.dest not in dests:
-                continue
-            r = dests.index(p.dest)
-            if p.src == "in":
-                inp[r] += p.g
-            elif p.kind == "switched" and p.src in others:
-                other[r, others.index(p.src)] += p.g
-            elif p.kind == "switched":
-                own[r, dests.index(p.src)] += p.g
-            elif p.kind == "zerodelay":
-                lhs[r, dests.index(p.src)] -= p.g
-            else:  # direct: y_d[n] - g y_s[n] = y_d[n-1] - g y_s[n-1] + ...
-                lhs[r, dests.index(p.src)] -= p.g
-                own[r, dests.index(p.src)] -= p.g
-        inv = np.linalg.inv(lhs)
-        return inv @ own, inv @ other, inv @ inp
-
-    pa, qa, ra = phase(a_set, b_set)   # y_A[n] = pa y_A[n-1] + qa y_B[n-1] + ra u[n]
-    pb, qb, rb = phase(b_set, a_set)   # y_B[n] = pb y_B[n-1] + qb y_A[n]
-    if np.any(rb):
-        raise ValueError("the input must enter a p1 integrator")
-    na = len(a_set)
-    phi = np.zeros((6, 6))
-    phi[:na, :na], phi[:na, na:] = pa, qa
-    phi[na:, :na], phi[na:, na:] = qb @ pa, pb + qb @ qa
-    gamma = np.concatenate([ra, qb @ ra])
-    order = a_set + b_set
-    return phi, gamma, order
-
-
-def response(paths, f):
-    """Complex response of every integrator output to the input, H_i(e^{j 2 pi f T}), rows in order I1..I6."""
-    phi, gamma, order = state_matrices(paths)
-    out = np.empty((6, len(f)), complex)
-    for k, fk in enumerate(np.atleast_1d(f)):
-        z = np.exp(2j * np.pi * fk * T)
-        h = np.linalg.solve(np.eye(6) - phi / z, gamma)
-        out[:, k] = h
-    return out[np.argsort(order)]
-
-
-def pole_radius(paths):
-    phi, _, _ = state_matrices(paths)
-    return float(np.max(np.abs(np.linalg.eigvals(phi))))
 
 
 # ---- 4. dynamic-range scaling -------------------------------------------------------------------------------
@@ -272,14 +181,6 @@ def realise(ratio, doubled):
 TEE_TABLE = tee_table()
 
 
-def effective(units, wide=False):
-    """Ceff in units of a realised path, narrow or wide."""
-    if "plain" in units:
-        return units["plain"]
-    c = units["c"] + (0 if wide or "s" not in units else units["s"])
-    return units["a"] * units["b"] / (units["a"] + units["b"] + c)
-
-
 # ---- T-network wire loads (design review D9), estimated until the array is drawn -----------------------------
 # A T-network's centre is a high-impedance node: what hangs on it from ground adds to its c leg, and any coupling
 # from its a-leg net to its b-leg net adds straight to Ceff (about 15 fF for Ci/129). The legs' bottom plates sit
@@ -295,25 +196,15 @@ AB_SWEEP_F = (0.0, 0.05e-15, 0.2e-15, 0.5e-15, 1e-15, 2e-15)   # a-to-b coupling
 
 
 def effective_wired(units, wide=False, centre_f=WIRE_CENTRE_F, ab_f=WIRE_AB_F, fringe_f=WIRE_FRINGE_F):
-    """Ceff in units of a realised path with a parasitic centre_f on its centre, ab_f from a to b and fringe_f
-    beside each unit (farads)."""
-    k = 1 + fringe_f / unit_farad()
-    if "plain" in units:
-        return units["plain"] * k + ab_f / unit_farad()
-    c = (units["c"] + (0 if wide or "s" not in units else units["s"])) * k + centre_f / unit_farad()
-    a, b = units["a"] * k, units["b"] * k
-    return a * b / (a + b + c) + ab_f / unit_farad()
+    """Ceff in units of a realised path with the estimated wire loads (the model's T-network equation)."""
+    return zmodel.effective_wired(units, wide, centre_f, ab_f, fringe_f)
 
 
 def wired(paths, realisations, wide, centre_f=WIRE_CENTRE_F, ab_f=WIRE_AB_F):
     """The paths with their unit counts and the estimated wire loads (resonators' Cs left as drawn units)."""
-    out = []
-    for p in paths:
-        u = realisations[p.name]
-        k = 1 + WIRE_FRINGE_F / unit_farad()            # Ci carries the fringe too
-        ceff = effective(u, wide) * k if p.name.startswith("cs") else effective_wired(u, wide, centre_f, ab_f)
-        out.append(dataclasses.replace(p, g=math.copysign(ceff / (CI_UNITS * k), p.g)))
-    return out
+    table = {"fclk_hz": FCLK, "ci_units": CI_UNITS, "unit_w_um": UNIT_W, "unit_l_um": UNIT_L,
+             "paths": unit_rows(paths, realisations)}
+    return zmodel.from_units(table, wide, centre_f, ab_f, WIRE_FRINGE_F).paths
 
 
 def sensitivity(paths, realisations):
@@ -387,24 +278,20 @@ def unit_count(real):
     return 6 * (CI_UNITS + CS_UNITS) + paths
 
 
+def unit_rows(paths, realisations):
+    """The unit table's rows: each path's topology (name, dest, src, kind, sign, doubled) and its units."""
+    return [{"name": p.name, "dest": p.dest, "src": p.src, "kind": p.kind, "sign": int(math.copysign(1, p.g)),
+             "doubled": p.doubled, "units": realisations[p.name]} for p in paths]
+
+
 def write_units(d, path):
     qn, _ = d["quantised"]
-    rows = []
-    for p in qn:
-        rows.append({"name": p.name, "dest": p.dest, "src": p.src, "kind": p.kind, "sign": int(math.copysign(1, p.g)),
-                     "doubled": p.doubled, "units": d["units"][p.name]})
+    rows = unit_rows(qn, d["units"])
     data = {"generated_by": "design/ladder.py; do not edit",
             "fclk_hz": FCLK, "ci_units": CI_UNITS, "cs_units": CS_UNITS, "unit_w_um": UNIT_W, "unit_l_um": UNIT_L,
             "phase": {f"I{i}": PHASE[i] for i in range(1, 7)}, "role": {f"I{i}": ROLE[i] for i in range(1, 7)},
             "output": f"I{OUTPUT}", "paths": rows}
     path.write_text(json.dumps(data, indent=1) + "\n")
-
-
-def paths_from_units(data, wide):
-    """The realised ladder, read back from the unit table (design/units.json): every path's g = sign Ceff / Ci."""
-    ci = data["ci_units"]
-    return [Branch(r["name"], r["dest"], r["src"], r["kind"], r["sign"] * effective(r["units"], wide) / ci, "s" in r["units"])
-            for r in data["paths"]]
 
 
 # ---- cells/tnet.spice ----------------------------------------------------------------------------------------
