@@ -11,6 +11,8 @@
 #   make psrr     the stretch row psrr_db, 3 mismatch samples at tt (not in CI: design/psrr.toml)
 #   make layout   the drawn integrator from its script (layout/integ.tcl, Magic) into build/layout/integ.gds
 #   make layout-png   docs/integ-layout.png from that GDS ($PYTHON_EXE: a Python with the klayout module)
+#   make datasheet    docs/datasheet.md and its plots from docs/datasheet.in.md and the runs' values files under
+#                 build/ (BUILD=DIR reads another run's build folder)
 #
 # Needs ngspice, Magic, the SKY130 kit under $PDK_ROOT and the project's sign-off tool `signoff` on PATH; `make venv`
 # makes the Python environment (.venv with numpy, scipy, matplotlib, pytest).
@@ -21,7 +23,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 # the whole-filter and block benches run at tt by the main job, in this order
 TT_BENCHES := model_ideal alias clkgen tgate_ron ota_ac settle ota_gain loop idd startup offset tone_ideal
 
-.PHONY: all main design design-build crossings tone overload psrr gmid test venv clean layout layout-png
+.PHONY: all main design design-build crossings tone overload psrr gmid test venv clean layout layout-png datasheet
 
 MAGIC     := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 PYTHON_EXE ?= python3
@@ -98,6 +100,12 @@ build/layout/integ.gds: layout/integ.tcl
 # the committed PNG: drawn by this target, 480 px wide
 layout-png: layout
 	$(PYTHON_EXE) layout/png.py build/layout/integ.gds docs/integ-layout.png 480
+
+# The datasheet: docs/datasheet.py reads the sign-off runs' values files (and those of make tone, overload and
+# psrr) under build/ or BUILD=DIR, writes "not run" for any that is missing, and draws the plots whose inputs
+# are there
+datasheet: venv
+	$(PY) docs/datasheet.py --build $(or $(BUILD),build)
 
 test: venv design-build layout
 	$(PY) -m pytest -q
