@@ -21,7 +21,7 @@ PY      := .venv/bin/python
 JOBS    := $(shell nproc)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 # the whole-filter and block benches run at tt by the main job, in this order
-TT_BENCHES := model_ideal alias clkgen tgate_ron ota_ac settle ota_gain loop idd startup offset tone_ideal
+TT_BENCHES := model model_ideal alias clkgen tgate_ron ota_ac settle ota_gain loop idd startup offset tone_ideal
 
 .PHONY: all main design design-build crossings tone overload psrr gmid test venv clean layout layout-png datasheet
 

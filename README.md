@@ -20,6 +20,11 @@ iref ─► BIAS   ─► vbn vbp vbcm (six copies), vcn vcp, vcm = vdd/2 ─►
 rst  ─► shorts each Ci, ties T-network centres to vcm, precharges CMFB caps to vcm and vbcm
 ```
 
+The IP holds no logic: the clock generator's gates and the switches are its only digital parts, designed and
+simulated as transistors. So it has no logic bench and no OpenROAD flow; its sign-off is the specification's rows
+on transistor benches and on the z-domain model of the ladder (`model/ladder.py`), whose parameters come from
+block simulations at each corner.
+
 ## Results
 
 Each figure names its run and says extracted (the drawn integrator's extracted netlist, capacitance, in all six
