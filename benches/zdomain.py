@@ -7,7 +7,8 @@ extracted):
     every path's effective capacitance   an ngspice run of the capacitor array (tnet) and of six integ cells
                                           (Ci, Cs of each position, own mismatch draws)
     each position's DC gain, residual     its OTA with its own bias copy; the residual of its settling phase
-    gain against swing                    the OTA's DC gain against differential output (compression)
+    gain against swing                    the OTA's DC gain against differential output (compression), I6's
+                                          curve, scaled to each position's gain at rest
     OTA noise                             .noise of the OTA in its feedback, sampled: a variance per sample
 
 The model reads the ladder's topology (which paths, source, destination, kind, sign) from design/units.json and
@@ -17,7 +18,7 @@ nothing else there: every capacitance is the simulation's, so a unit-count slip 
     bw_wide_khz, ripple_wide_db                                           wide range
     max_pole_radius                                                       the larger of the two ranges
     dr_db   (stretch) 20 log of the output rms at the 260 kHz input that gives 1% THD at the output (time run
-            with the compression curve, 2,000 periods from reset, the last 100 cycles fitted) over the output
+            with the compression curve, 5,000 periods from reset, the last 100 cycles fitted) over the output
             noise rms between the narrow range's -3 dB edges (kT/C of every switched path plus the OTAs' sampled
             noise from .noise): an estimate, as the row says; the breakdown is printed as comments.
 
@@ -40,9 +41,11 @@ from model import measure
 
 THD_LIMIT = 0.01
 F_TONE = 260e3
-THD_PERIODS = 2000           # 500 us from reset: the narrow ring-up (about 160 us) has settled to under 0.1%
+THD_PERIODS = 5000           # 1.25 ms from reset, 8 of the narrow ring-up's time constants (about 160 us): at
+                             # 2,000 periods the ring-up's tail read as 0.15% THD on a linear ladder
 THD_FIT_CYCLES = 100
 HARMONICS = (2, 3, 4, 5)     # below fclk/2: 520, 780, 1040, 1300 kHz
+ZERO_TOL = 5e-3              # V: the gain curve's first point (zero drive) is the output at rest within this
 
 
 def topology():
@@ -52,10 +55,17 @@ def topology():
 
 
 def thd(ladder, amp):
-    """Output THD and output rms of a 260 kHz tone of differential peak amp, time run from reset."""
+    """Output THD and output rms of a 260 kHz tone of differential peak amp, time run from reset. An integrator
+    driven past the end of its gain curve (which ends with the gain collapsed: blocks.GAIN_COLLAPSE_DB) is
+    clipping: THD is taken as infinite there."""
     n = np.arange(THD_PERIODS)
     u = amp * np.cos(2 * np.pi * F_TONE * n * zl.T)
-    y = zl.run(ladder, u)[zl.OUTPUT - 1]
+    try:
+        y = zl.run(ladder, u)[zl.OUTPUT - 1]
+    except ValueError as e:
+        if "outside its compression curve" not in str(e):
+            raise
+        return math.inf, math.nan
     t = (n + 1) * zl.T
     t0 = t[-1] - THD_FIT_CYCLES / F_TONE
     fits = measure.tones_sampled(t, y, [F_TONE * h for h in (1,) + HARMONICS], t0, t[-1])
@@ -64,31 +74,36 @@ def thd(ladder, amp):
 
 
 def input_at_thd(ladder, lo, hi, steps=14):
-    """The input amplitude (bisection between lo and hi, THD rising with amplitude) where THD crosses 1%."""
+    """The largest input amplitude found under 1% THD (bisection between lo and hi, THD rising with amplitude),
+    and whether the amplitude just above it gave 1% THD or more (True) or drove an integrator past the end of its
+    gain curve while still under 1% (False: the figure is then a lower bound of the 1% point)."""
     t_lo, _ = thd(ladder, lo)
-    t_hi, _ = thd(ladder, hi)
-    if not t_lo < THD_LIMIT < t_hi:
+    for hi in (hi, 2 * hi, 4 * hi, 8 * hi):            # up to where THD or the curve's end stops the tone
+        t_hi, _ = thd(ladder, hi)
+        if t_hi >= THD_LIMIT:
+            break
+    if not t_lo < THD_LIMIT <= t_hi:
         raise measure.MeasureError(f"1% THD not between {lo:g} V ({t_lo:.3%}) and {hi:g} V ({t_hi:.3%})")
     for _ in range(steps):
         mid = math.sqrt(lo * hi)
-        if thd(ladder, mid)[0] < THD_LIMIT:
+        t_mid, _ = thd(ladder, mid)
+        if t_mid < THD_LIMIT:
             lo = mid
         else:
-            hi = mid
-    return math.sqrt(lo * hi)
+            hi, t_hi = mid, t_mid
+    return lo, math.isfinite(t_hi)
 
 
 def block_parameters():
     """The block runs at this corner and seed, printed as comments: (caps, gains, swing curve, OTA noise)."""
-    caps = blocks.capacitances()
-    gains = blocks.position_gain()
-    v_sw, a_sw = blocks.swing_curve()
-    noise = blocks.ota_noise()
+    caps, gains, (v_sw, a_sw), detail = blocks.all_blocks()       # one set of runs, side by side
+    noise = {k: r["variance"] for k, r in detail.items()}
     print("# block runs at this corner and seed (ngspice, the sign-off netlist):")
     for k in zl.POSITIONS:
         print(f"# I{k}: Ci {caps['ci'][k] * 1e15:.2f} fF, Cs {caps['cs'][k] * 1e15:.2f} fF, "
               f"A {20 * math.log10(gains[k]['gain']):.2f} dB, residual {gains[k]['residual']:.3e}, "
-              f"OTA noise {math.sqrt(noise[k]) * 1e6:.1f} uV rms a sample")
+              f"settles in {gains[k]['settle_ns']:.1f} ns; OTA noise {math.sqrt(noise[k]) * 1e6:.1f} uV rms a sample "
+              f"({detail[k]['in_260k'] * 1e9:.2f} nV/rtHz input-referred at 260 kHz)")
     for name, c in caps["path"].items():
         print(f"# {name}: Ceff narrow {c['narrow'] * 1e15:.3f} fF, wide {c['wide'] * 1e15:.3f} fF")
     print(f"# gain against swing: {20 * math.log10(a_sw[0]):.2f} dB at {v_sw[0]:.3f} V to "
@@ -119,16 +134,22 @@ def main():
                header="f_hz,narrow_db,wide_db", comments="")
 
     # dynamic range (stretch): 1% THD input through the compression curve, over the narrow passband's noise
+    if v_sw[0] > ZERO_TOL:
+        raise measure.MeasureError(f"the gain curve starts at {v_sw[0]:.4g} V, not at rest")
+    v_sw = np.concatenate([[0.0], v_sw[1:]])          # its first point, the output at zero drive, is at rest
     compressed = zl.NonIdeal(compression={k: (v_sw, a_sw * gains[k]["gain"] / a_sw[0]) for k in zl.POSITIONS},
                              settle={k: gains[k]["residual"] for k in zl.POSITIONS})
     big = zl.from_capacitances(topo, caps, False, compressed)
-    amp = input_at_thd(big, 0.05, 0.98 * v_sw[-1])
-    _, out_rms = thd(big, amp)
+    amp, reached = input_at_thd(big, 0.05, 1.5 * v_sw[-1])
+    thd_at, out_rms = thd(big, amp)
     lo, hi = zl.passband(narrow)
     total, parts = zl.noise_rms(narrow, lo, hi)
     ktc = math.sqrt(sum(r * r for name, r in parts.items() if name.startswith("ktc")))
     ota = math.sqrt(sum(r * r for name, r in parts.items() if name.startswith("ota")))
-    print(f"# dynamic range (estimate): 1% THD at {amp:.4f} V input peak, {out_rms * 1e3:.2f} mV rms out; noise "
+    if not reached:
+        print(f"# dr_db is a lower bound: THD stays under 1% ({thd_at:.3%} at {amp:.4f} V input peak) up to the "
+              f"end of the gain curve ({v_sw[-1]:.2f} V differential, where the gain has collapsed)")
+    print(f"# dynamic range (estimate): under 1% THD up to {amp:.4f} V input peak, {out_rms * 1e3:.2f} mV rms out; noise "
           f"{lo / 1e3:.2f} to {hi / 1e3:.2f} kHz: {total * 1e6:.1f} uV rms (kT/C {ktc * 1e6:.1f}, OTAs {ota * 1e6:.1f})")
     for name, r in sorted(parts.items(), key=lambda kv: -kv[1]):
         print(f"#   noise {name}: {r * 1e6:.1f} uV rms")

@@ -172,6 +172,7 @@ class NonIdeal:
     gain         OTA differential DC gain A_k (V/V)
     cp           summing-node parasitic capacitance to vcm, Cp_k (F; needs the ladder's Ci)
     settle       residual eps_k: the fraction of its step that output k has not made at the end of its phase
+                 (negative: an overshoot left at the phase's end), -1 < eps < 1
     compression  (v_out, gain): DC gain against differential output voltage (V), two arrays; a curve whose
                  v_out are all >= 0 is read at |y|. The time run reads it at the output's present value, the
                  frequency response at 0. Replaces gain for its position. Not extrapolated: outside it, an error.
@@ -190,7 +191,7 @@ class NonIdeal:
     def __post_init__(self):
         self.gain = _per_position("gain", self.gain, lambda n, x: _number(n, x, 0, lo_open=True))
         self.cp = _per_position("cp", self.cp, lambda n, x: _number(n, x, 0))
-        self.settle = _per_position("settle", self.settle, lambda n, x: _number(n, x, 0, hi=1))
+        self.settle = _per_position("settle", self.settle, lambda n, x: _number(n, x, -1, lo_open=True, hi=1))
         self.compression = _per_position("compression", self.compression, _curve)
         self.ota_noise = _per_position("ota_noise", self.ota_noise, lambda n, x: _number(n, x, 0))
         self.temp_c = _number("temp_c", self.temp_c, -273.15, lo_open=True)

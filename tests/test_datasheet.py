@@ -148,7 +148,7 @@ def test_sheet_from_a_signoff_run_with_model_responses(tmp_path):
     assert row_cells(text, "offset_mv")[2] == "0.25 to 7.5 over 2 mismatch samples"
     assert row_cells(text, "swing_drop_db")[9].startswith("**MISSED**")
     assert row_cells(text, "center_khz")[2] == "not measured"
-    assert "not built yet" in row_cells(text, "center_khz")[9]
+    assert row_cells(text, "center_khz")[9].startswith("not measured")
     assert row_cells(text, "tone_agree_db")[2:6] == ["not run"] * 4
     assert row_cells(text, "recover_us")[2:6] == ["–", "not run", "not run", "–"]
     assert row_cells(text, "integ_gain_db")[2] == "not run"         # its own sign-off run is not in this case
@@ -157,7 +157,7 @@ def test_sheet_from_a_signoff_run_with_model_responses(tmp_path):
            "2026-12-24 18:53)" in text
     assert "settle: 61.5 / 88.25 ns at tt / ss_cold (no figure at ss_hot, ff_cold)" in text
     assert "idd: 1.75 mA at tt (idd, extracted;" in text
-    assert "centre: not measured: bench model not built yet" in text
+    assert "centre: not measured" in text
     assert "- **swing_drop_db**: missed, worst 9.75 at ss_hot. Open item:" in text
 
     assert "![response](response.png)" in text and "Drawn by `make datasheet`" in text

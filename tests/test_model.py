@@ -222,6 +222,8 @@ def test_missing_or_garbled_parameters_raise(data):
     with pytest.raises(ValueError):
         zm.NonIdeal(settle={1: 1.0})                                 # a residual of the whole step
     with pytest.raises(ValueError):
+        zm.NonIdeal(settle={1: -1.0})                                # an overshoot of the whole step
+    with pytest.raises(ValueError):
         zm.NonIdeal(gain={1: 1e4}, compression={"I1": ([0.0, 1.0], [1e4, 1e3])})
     with pytest.raises(ValueError):
         zm.Ladder(zm.paths_from_units(data, False), nonideal=zm.NonIdeal(cp={1: 1e-13}))  # Cp without Ci
