@@ -29,8 +29,9 @@ block simulations at each corner.
 
 Each figure names its run and says extracted (the drawn integrator's extracted netlist, capacitance, in all six
 positions, with the clock generator, bias, bw switches and T-network array as schematics with junction areas
-and estimated wire loads), schematic (every block as schematic) or ideal (the ideal-element ladder). No figure is
-from the z-domain model: it is not built yet. Corners: tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C), ss_hot
+and estimated wire loads), schematic (every block as schematic), ideal (the ideal-element ladder) or model (the
+z-domain model, `model/ladder.py`, with its parameters from block runs on the extracted integ at the same corner
+and seed: benches/blocks.py). Corners: tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C), ss_hot
 (1.62 V, 125 C), ff_cold (1.98 V, -40 C). Every whole-filter figure carries the solver's error (0.16 dB and a few
 degrees on a tone at tt against tighter tolerances: see Simulation cost).
 
@@ -63,9 +64,17 @@ on this commit. **Block run**: the ota_ac and overload runs of the OTA and bench
 | alias_db (own): gain from n x 4 MHz +-260 kHz | within +-1.5 dB | +0.115 | | | | alias, ideal elements, CI run | met (the interface asks the source for 50 dB there) |
 | integ_gain_db (signoff/integ.toml): OTA gain inside the drawn cell | at least 70 dB | 77.94 | | 74.71 | 79.47 | integ_gain, extracted, `signoff run signoff/integ.toml` of 02:21 on this layout | met; SIGNOFF PASS |
 | psrr_db (stretch), 3 mismatch samples | at least 30 dB | 4.78 worst (4.78 to 23.48) | | | | psrr, extracted, `signoff sim design/psrr.toml psrr --corner tt --samples 3` (17:07), outside CI; trace of the worst sample in the design notes | missed (stretch; pending) |
-| center, bandwidths, ripples, rejection, notch, dr_db, max_pole_radius | | | | | | model | open: the model is not built (design script, unit counts: 259.9 kHz, 6.45 / 12.9 kHz, 0.54 / 0.53 dB, 60.2 dB, 278.8 kHz) |
+| center_khz, narrow | 257.4 to 262.6 kHz | 260.78 | 260.67 | 260.63 | 260.93 | model, sim (model bench, 22:30 to 22:45) | met (design's unit counts: 259.90; the drawn Cs/Ci is 0.35% high: design notes) |
+| bw_narrow_khz / bw_wide_khz | at least 5 / 10 kHz | 6.38 / 12.42 | 6.39 / 12.47 | 6.35 / 12.43 | 6.38 / 12.37 | model, sim | met |
+| ripple_narrow_db / ripple_wide_db | at most 1.5 dB | 0.51 / 0.55 | 0.51 / 0.55 | 0.50 / 0.54 | 0.52 / 0.56 | model, sim | met |
+| rejection_db, narrow, 20 kHz off centre outward | at least 50 dB | 60.02 (10 samples: 59.95 to 60.04) | 60.03 | 59.78 | 60.10 | model, sim (nominal at each corner; the 10 samples a corner in CI) | met |
+| notch_khz, upper zero | 277.406 to 280.194 kHz | 279.62 | 279.51 | 279.46 | 279.76 | model, sim | met (0.43 kHz from the window's edge at ff_cold) |
+| max_pole_radius (own) | under 1 | 0.99863 | 0.99864 | 0.99858 | 0.99865 | model, sim | met |
+| dr_db (stretch), 1% THD input to the narrow passband's noise | at least 66 dB | 55.46 | 56.42 | 53.39 | 55.77 | model, sim; noise 1.61 mV rms at tt (OTAs 1.27, kT/C 1.00); a lower bound at tt (under 1% THD to the gain curve's end) | missed (stretch; pending dr-stretch) |
 
-Planted faults: bias_master_ratio (the master bias diode with one finger in four) against idd_ma, in CI;
+Planted faults: model_unit_slip (one unit too many on zx13's ground leg in the array's netlist) against
+notch_khz, in CI: the model, which takes every path's capacitance from an ngspice run of the netlist, puts the
+notch at 285.59 kHz at tt (model bench on a patched copy, sim); bias_master_ratio (the master bias diode with one finger in four) against idd_ma, in CI;
 layout_cut_net (one via of the drawn integrator left out) against LVS in signoff/integ.toml, in CI; bias_copy
 (position 6's bias copy at half current) against settle_ns, in CI: with the fault I6 settles in 115.92 / 117.65 /
 115.58 / 108.87 ns at tt / ss_cold / ss_hot / ff_cold against 100 ns, the other five positions within 0.3 ns of
@@ -142,14 +151,18 @@ row psrr_db, design/psrr.toml; not in CI). Magic is needed for the layout.
 - `layout/`: `integ.tcl`, the drawn integrator's Magic script, and `png.py`, its picture.
 - `benches/`: plain ngspice decks and Python command benches; `ideal_ladder.py` is the ideal-element switched
   ladder the transistor runs are held to.
-- `model/`: the measurement functions (`measure.py`); the z-domain model comes later. `benches/run.py` merges the
-  extracted netlist's parallel fingers (exact at nominal; tests/test_merge.py).
+- `model/`: the z-domain ladder (`ladder.py`: the charge balance of each phase, with finite gain, settling
+  residual, capacitances, T-network parasitics, compression, kT/C and OTA noise, each a term that is ideal when
+  not given; the design script and every bench use it) and the measurement functions (`measure.py`).
+  `benches/blocks.py` runs the block simulations that feed it; `benches/zdomain.py` is the model bench.
+  `benches/run.py` merges the extracted netlist's parallel fingers (exact at nominal; tests/test_merge.py).
 - `signoff/`: `bpf260.limits.toml` (the specification's rows, locked), `bpf260.toml` (cells, the drawn integ,
   benches, the project's own rows, the planted faults), `integ.toml` (the drawn integrator's own sign-off) and
   `pending` (what is not met or not built yet). `design/crossings.toml`, `design/tone.toml`, `design/overload.toml` and `design/psrr.toml` add
   corners or a bench to it outside CI.
 - `tests/`: pytest tests; `tests/faults/`: planted faults (patches applied to a copy).
-- `docs/`: `review.md` (the review table), `design-notes.md` (each design failure: symptom, cause, fix).
+- `docs/`: `datasheet.md` (generated by `make datasheet` from `datasheet.in.md` and the runs' values files),
+  `review.md` (the review table), `design-notes.md` (each design failure: symptom, cause, fix).
 
 ## Simulation cost
 
