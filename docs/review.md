@@ -9,28 +9,28 @@ schematic or extracted (the drawn integrator in all six positions) for each figu
 | finding | shown by | state now |
 |---|---|---|
 | R1 phase plan, termination delays | tests/test_design.py (phase plan, both ranges' ideal response); bench model_ideal | met: model_ideal_db 0.0077 dB (model_ideal, no corner, ideal elements) |
-| R2 reference is the switched ladder, not an RC equivalent | bench model_ideal (ideal-element switched ladder, pulse response over 1.5 ms, DTFT against the design's z-domain response) | met: 0.0077 dB narrow, 0.0026 dB wide (model_ideal) |
-| R3 bw switches couplings, terminations and input only | tests/test_design.py (bw doubles exactly those paths; both unit sets' responses) | met in the design script's tests; bw_wide_khz and ripple_wide_db wait for the model (pending) |
+| R2 reference is the switched ladder, not an RC equivalent | bench model_ideal: the z-domain model (model/ladder.py, the one implementation of the ladder's equations) with ideal OTAs and exact ratios against the ideal-element switched ladder (pulse response over 1.5 ms, DTFT); the model's time run against the same ladder's 200-cycle tone (tone bench's convention) | met: 0.0077 dB narrow, 0.0026 dB wide (model_ideal, CI run and sim on the model); the tone from reset 0.002 dB and 0.03 deg apart (ideal model against benches/ideal_ladder.py, narrow, 260 kHz, 2026-12-24 21:55) |
+| R3 bw switches couplings, terminations and input only | tests/test_design.py (bw doubles exactly those paths; both unit sets' responses); the model bench in both ranges from the array's simulated capacitances (bwsel cell switching the legs) | met: bw_wide_khz 12.42 / 12.47 / 12.43 / 12.37 kHz and ripple_wide_db 0.55 dB or less at the four corners (model, sim of the model bench, 2026-12-24 22:30 to 22:45) |
 | R4 bw exercised on transistors | bench tone_ideal: narrow 260 kHz, wide 260 and 255 kHz against the ideal ladder; own row sel_narrow_db | met: function_tt_db 0.779 dB (worst: narrow 260 kHz), narrow 255 kHz 10.25 dB under 260 kHz (tone_ideal, 100 cycles from reset, tt, extracted, `signoff sim` of 08:32); 0.426 dB and 16.8 dB on the first-cut schematic over 200 cycles (the first whole circuit's sign-off run) |
-| R5 model check blind to centre error and unstable poles | own rows phase_err_deg (tone) and max_pole_radius (model) | open: both come with the z-domain model (pending) |
+| R5 model check blind to centre error and unstable poles | own rows phase_err_deg (tone bench: transistors against the model's run of the same stimulus) and max_pole_radius (model bench, both ranges) | max_pole_radius met: 0.99858 to 0.99865 at the four corners (model, sim); phase_err_deg open: the tone bench runs outside CI for its time (pending; its figures there) |
 | R6 inner resonators clip before the output | design script's node-peak table (every integrator scaled to the output's peak, both ranges); bench overload at ss_cold and ss_hot, own row recover_us, inner peaks printed | scaling met in the design script; overload on the extracted filter: recover_us 0 us at ss_cold and ss_hot, inner peaks at 0.5 Vrms 0.200 to 0.305 V a side, in the 2x burst up to 0.488 V a side (o5, ss_cold) (overload, extracted, 18:47; outside CI, pending recover_us) |
 | R7 clock margin unmeasured | bench clkgen, own rows gap_ns, gap_max_ns, order_ns, width_ns at every corner | met at all four corners: gap 2.60 ns (ff_cold) to 3.92 ns (ss_hot), order 1.61 ns least, width 113.3 ns least (clkgen, schematic) |
 | R8 switch resistance budget | bench tgate_ron, own row ron_max_ohm; bench settle (real switches) | ron_max_ohm 1247 Ohm at ss_cold, 2 Ron Cs 2.0 ns (tgate_ron, schematic); settle_ns 59.5 ns worst (ss_hot, I6) with the real switches (settle, schematic, sign-off run) |
 | R9 bias fault and the five unchecked bias copies | benches settle, ota_gain, loop: worst of six positions, each with its bias copy; fault bias_master_ratio caught by idd_ma; fault bias_copy (one position's copy) caught by settle_ns | met on the extracted integ: settle, ota_gain and loop print the worst of six positions with their bias copies at every corner (README); fault bias_master_ratio caught by idd_ma in CI; fault bias_copy against settle_ns: with it I6 settles in 115.92 / 117.65 / 115.58 / 108.87 ns at tt / ss_cold / ss_hot / ff_cold against 100 ns (settle, extracted, `signoff sim` on a patched copy, 2026-12-24 15:40 to 16:10), once the settle bench's steadiness margin was mended (design notes, a planted fault lost to the settle bench's steadiness check); in CI: see the README's planted faults |
 | R10 CI time | speed probe (seconds per clock period, whole filter, tt) and CI wall time, both in the README | budget not met after three recorded attempts (docs/attempts/sim-cost-1.md to -3.md): 0.59 s a period at tt on an idle core (extracted); CI 75 minutes on 8 cores (440 CPU-minutes) with an overload run beside it, 64 minutes alone, under the 90-minute bound; the tone bench at four corners left outside CI for it (README, Simulation cost; pending sim-cost) |
-| R11 OTA noise above kT/C | dr_db (model, stretch) with the noise breakdown | open: comes with the model (pending) |
+| R11 OTA noise above kT/C | dr_db (model bench, stretch): the narrow passband's noise from kT/C of every switched path and each OTA's .noise (block runs), with the breakdown printed | missed (stretch): 55.46 / 56.42 / 53.39 / 55.77 dB at tt / ss_cold / ss_hot / ff_cold against 66 dB; at tt the OTAs give 1.27 mV and kT/C 1.00 mV of 1.61 mV rms, so the OTA noise is above kT/C as the finding feared (model, sim; pending dr-stretch) |
 | R12 vcm = vdd/2 +-30 mV, settled within 10 us | bias cell (vcm divider, 2 x 5 kOhm after a start-up failure: design notes); startup bench (output common modes against vdd/2, own row cm_err_mv) | met: final output common modes within 22 mV of vdd/2 at every corner (startup, schematic, sign-off run) |
 | R13 loop bench missed the hold phase | bench loop: both phases, both loops, operating point from a settled clocked transient, worst of six positions | met: pm_deg 65.7 deg worst (ff_cold, I4 hold), cm_pm_deg 91.5 deg worst, both ranges (loop, extracted, CI run of 04:15); the 65 deg budget is met at every corner |
 | R14 reset shorted the CMFB sense capacitors | cmfb cell: no switch across the sense caps; the CMFB keeps running from the clock in reset and charges each sense cap to vcm - vbcm before the release (static ties to vcm were tried first and loaded vcm: design notes); own row startup_rst_us | met: startup_rst_us 0 at every corner, the common modes already within 20 mV at the release (startup, schematic, sign-off run) |
 | C1 start-up ramped in reset could not see a common-mode latch | bench startup, run 1: supply ramp with rst = 0 throughout and the clock running, timed from the ramp at every corner (row startup_us); run 2, the reset release, kept as own row startup_rst_us; own row cm_err_mv catches a latch (final common mode far from vdd/2). The CMFB drives the OTA's output-branch sinks, not its tail, so it can pull the outputs down while the input pairs are off | already handled (the bench and the CMFB were built this way): no latch at any corner; startup_us 11.3 to 13.5 us from the ramp, final output common modes within 22 mV of vdd/2 (startup, schematic, sign-off run); a first run took 18.0 us at tt, the vcm divider was made stiffer (design notes) |
 | C2 inputs near n x 4 MHz alias into the passband at full gain | bench alias (ideal-element ladder, tones at 3.74, 4.26, 7.74, 8.26 MHz): the gain there, own row alias_db; the interface (the bpf260 cell's pin list and the README's interface table) asks the source for 50 dB of attenuation around n x 4 MHz +-260 kHz; rejection_db unchanged | held: +0.115 dB from 3.74, 4.26, 7.74 and 8.26 MHz, the same as at 260 kHz (alias, ideal elements); requirement written into the interface; the datasheet, not built yet, must carry it (pending) |
 | D1 whole filter converges slowly at cold | 64-period probes of the whole filter with ngspice's rusage, the clock generator's NMOS at L 0.15 and 0.18 (design notes, cold convergence); the tone bench's ff_cold figure within its minutes | fixed at the cause: the kit's nfet_01v8 at its 0.15 um minimum in the clock generator; at L 0.18 ff_cold takes 1.10 s a period and 5.5 iterations a point against 7.75 s and 16.8 (probe, schematic); the clkgen rows hold at all four corners (clkgen, schematic); the tone run at ff_cold gives its figure within its minutes: 3,117 periods in 53 minutes beside six other runs, +2.18 dB (tone, extracted, `make tone` of 09:07; tt 50, ss_hot 50, ss_cold 59 minutes); the tone bench runs outside CI for CI's time (pending) |
-| D2 OTA swing collapses at 1.62 V hot | own row swing_drop_db (ota_ac, every corner); overload's recover_us at ss_cold and ss_hot (`make overload`, outside CI for its time) | open after three recorded attempts: swing_drop_db 3.4 / 5.7 / 9.6 / 2.9 dB at tt / ss_cold / ss_hot / ff_cold against 6 dB (ota_ac, schematic; 27 dB at ss_hot before), the attempts in the row's out_of_reach list; recover_us at ss_hot 175.6 us against 150 (overload's first form, schematic); the same cause misses at the ff 125 C 1.62 V crossing (design notes, crossings); all pending; the model's compression comes with the model |
+| D2 OTA swing collapses at 1.62 V hot | own row swing_drop_db (ota_ac, every corner); overload's recover_us at ss_cold and ss_hot (`make overload`, outside CI for its time) | open after three recorded attempts: swing_drop_db 3.4 / 5.7 / 9.6 / 2.9 dB at tt / ss_cold / ss_hot / ff_cold against 6 dB (ota_ac, schematic; 27 dB at ss_hot before), the attempts in the row's out_of_reach list; recover_us 0 us at ss_cold and ss_hot on the extracted filter (overload, outside CI; 175.6 us at ss_hot in its first form, schematic); the same cause misses at the ff 125 C 1.62 V crossing (design notes, crossings); all pending. The model carries the compression: the gain against differential output from the block runs (76.6 dB at rest to 73.1 dB at 0.9 V and 35.5 dB at 1.4 V at tt, extracted), in its time run for dr_db |
 | D3 no transistor figure sees mismatch | own row offset_mv, 5 fixed-seed samples at tt (offset, now 600 periods for CI's time); psrr (3 samples, outside CI) and a trace of its worst sample with parts of the filter on a clean supply | offset met: 0.07 to 1.70 mV against 20 mV (offset, 1,200-period version, schematic; the extracted figures in the README); psrr 23.48 / 21.03 / 4.78 dB against the stretch 30 dB (psrr, extracted, 17:07); the trace (design notes, supply rejection) clears the clock generator and finds two paths of about 75 mV each, the integrators' supply and the bias cell's (vcm = vdd/2), cancelling to 6.3 mV; the imbalance that turns them differential is not traced and the tighter-tolerance rerun was not finished (pending, psrr-stretch) |
 | D4 main job runs its benches one after another | `make`: a make target per bench, run side by side on the machine's cores, wall time printed | built; its wall time on this design is not measured yet |
 | D5 crossings unrun | `make crossings` (design/crossings.toml: ff 125 C 1.62 V; ss with low res and cap; ff with high res and cap), each block's bench at the three at once | run in full (design notes, crossings, 09:31): clkgen, tgate_ron, ota_gain, loop, idd and startup met at all three; ss_lowrc and ff_highrc met throughout (settle 67.0 / 73.9 ns); at ff_hot_low swing_drop_db 9.2 dB missed and a settle edge step stops 51.5 mV short (no settle figure), the D2 cause (pending, crossings) |
 | D6 stability shown for the narrow range only | loop runs both ranges' loads and prints the worst; settle and ota_gain ran both and found the same worst within 0.4 ns and 0.001 dB at every corner (settle replay, ota_gain CI run), so for CI's time they now run the narrow range only | met: pm_deg 66.4 / 67.5 / 68.3 / 65.7 deg at tt / ss_cold / ss_hot / ff_cold, cm_pm_deg 91.5 deg least (loop, extracted, sign-off run of 02:53); the worst hold phase is I4 |
 | D7 settling measured where it is easiest | settle: steps about vcm and out to vcm +-0.45 V a side and back, both edges, worst reported | met: settle_ns 70.8 / 78.5 / 79.7 / 57.9 ns, the edge steps the slower (settle, extracted, replayed with the 1 ns end guard on the sign-off run's records) |
 | D8 overload moves its own reference | overload: reference held steady within 0.1 dB over the 16 cycles before the burst; inner peaks printed; the reference is the filter's own quarter-amplitude run (the extracted filter rings up unlike the ideal ladder), and the burst is at cycles 250 to 270 of 340, after the ring-up's beat (design notes, overload) | met outside CI: recover_us 0 us at ss_cold and ss_hot, reference steady within 0.041 / 0.019 dB (overload, extracted, 18:47); the earlier forms gave no figure on the extracted filter (reference spread 0.49 dB against the ideal ladder; 0.15 / 0.12 dB with the burst at cycle 100); not in CI for its time (pending, recover_us) |
-| D9 T-networks carry no parasitics | estimated wire loads in the generated tnet (centre, bottom plates, a-to-b, and the plate fringe the drawn array extracts); the design script's table against a-to-b coupling | met: the table in the design notes (notch 278.76 kHz at 0 fF to 279.30 kHz at 2 fF a path; keep a-to-b under about 1 fF); the model's T-network term comes with the model |
+| D9 T-networks carry no parasitics | estimated wire loads in the generated tnet (centre, bottom plates, a-to-b, and the plate fringe the drawn array extracts); the design script's table against a-to-b coupling | met: the table in the design notes (notch 278.76 kHz at 0 fF to 279.30 kHz at 2 fF a path; keep a-to-b under about 1 fF). The model's T-network term: every path's effective capacitance from an AC run of the array's netlist with its estimated wire loads at the corner and seed (block runs), or from unit counts with the parasitics as terms (model.ladder.from_units) |
 | D10 reset holds the CM only with the clock running | startup run 3: rst released at 20 us, clock held low until 25 us, own row startup_late_us at every corner; the interface requires the clock during reset | met: startup_late_us 3.31 / 4.85 / 4.34 us at tt / ss_cold / ss_hot (startup, extracted, sign-off run of 02:53); with the clock held the common modes sit near 1.65 V (startup, schematic) |
