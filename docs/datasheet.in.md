@@ -14,7 +14,9 @@ common-mode feedback in each integrator, bottom-plate-sampled transmission-gate 
 two-phase clock generator, a cascode bias generator with vcm = vdd/2, and the range-select switches.
 
 How to read the figures. Each figure names the bench and the run that made it and says where it comes from:
-**model** (the z-domain model of the ladder; not built yet, so no figure here is from it), **extracted** (the
+**model** (the z-domain model of the ladder, model/ladder.py, with its parameters from block runs on the
+extracted integrator at the same corner and mismatch seed: capacitances, gains, settling residuals, the gain
+against swing and the OTAs' noise), **extracted** (the
 drawn integrator's extracted netlist, capacitance, in all six positions; the other blocks as schematics with
 junction areas and estimated wire loads), **schematic** (every block as schematic) or **ideal elements** (the
 ideal-element switched ladder with the design's unit counts). Figures of the design script are the z-domain
@@ -28,8 +30,11 @@ and reltol 1e-4 (probe runs of 2026-12-24; bpf260 design notes, "Solver error on
 | item | value | source |
 |---|---|---|
 | function | sixth-order elliptic bandpass, fully differential, narrow and wide range | |
-| centre, -3 dB bandwidth | 259.9 kHz; 6.45 kHz narrow, 12.9 kHz wide | design script, unit counts (ideal elements); the model's rows are not run |
-| ripple, rejection, upper notch | 0.54 / 0.53 dB; 60.2 dB from 20 kHz off centre; 278.8 kHz | design script, unit counts (ideal elements); not run on the model |
+| centre | {{figure center_khz}} | model |
+| -3 dB bandwidth, narrow / wide | {{figure bw_narrow_khz}}; {{figure bw_wide_khz}} | model |
+| ripple, narrow / wide | {{figure ripple_narrow_db}}; {{figure ripple_wide_db}} | model |
+| rejection from 20 kHz off centre, narrow, with mismatch | {{figure rejection_db}} | model |
+| upper notch | {{figure notch_khz}} | model |
 | passband gain | 0 dB in both ranges | design plan (bpf260: architecture and budgets, section 2) |
 | clock | 4.000 MHz, duty 50% +-2%, required from power-up and during reset | interface |
 | supply | 1.62 to 1.98 V; supply current at 1.8 V and 27 C: {{figure idd_ma tt}} | |
@@ -116,8 +121,16 @@ integ_gain_db, the OTA's DC gain inside the drawn cell (at least 70 dB): {{figur
 ## Dynamic range and noise
 
 Row dr_db (stretch, at least 66 dB, model): {{figure dr_db}}. ngspice has no periodic noise analysis and its
-devices are silent in transient, so the noise of this clocked circuit will be an **estimate** from .noise plus
-kT/C, made by the z-domain model; no noise figure of this design has been run.
+devices are silent in transient, so the noise of this clocked circuit is an **estimate** made by the z-domain
+model: kT/C of every switched path (4 kT C over Ci squared a period, both sides, both phases) and each OTA's noise
+from .noise of the OTA frozen in its settling phase at its position's load, integrated over its closed-loop
+bandwidth and taken as white a sample (block runs), carried to the output through the ladder and integrated
+between the narrow range's -3 dB edges. At tt the output noise there is 1.61 mV rms: the OTAs 1.27 mV (12.9
+nV/rtHz input-referred at 260 kHz, 100 to 120 uV rms a sample), kT/C 1.00 mV, most of it the resonators' Cs
+(model bench, tt, sim of 2026-12-24 22:38; the bench prints the breakdown). The signal end is the input that gives
+1% THD at the output in the model's time run with the gain-against-swing curve; at tt the output stays under 1%
+THD up to the end of the measured curve (1.4 V differential, where the gain is 41 dB down), so the figure there
+is a lower bound and the bench says so.
 
 Estimates on paper, not runs:
 
@@ -131,7 +144,8 @@ Estimates on paper, not runs:
 At the signal end, a 0.5 Vrms input at 260 kHz comes out compressed by 0.451 dB (ss_cold) and 0.068 dB (ss_hot)
 against four times a quarter-amplitude run of the same stimulus, over the 20 cycles before the overload burst
 (overload bench, extracted, `make overload` of 2026-12-24 15:45 to 18:47: bpf260 design notes, "Overload reference
-never steady on the extracted filter"); the 1% THD input of the dr_db row is not run. The OTA's gain at the swing's edges falls short at ss_hot (row swing_drop_db below).
+never steady on the extracted filter"). The OTA's gain at the swing's edges falls short at ss_hot (row
+swing_drop_db below).
 
 ## Response
 
