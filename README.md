@@ -139,7 +139,8 @@ layout` and `make layout-png` (the drawn integrator and its picture), `make cros
 bench at three crossings outside the four corners, design/crossings.toml; not in CI), `make tone` (the tone runs
 at the four corners, design/tone.toml; not in CI), `make overload` (the overload runs at ss_cold and ss_hot, design/overload.toml; not in
 CI), `make psrr` (the stretch
-row psrr_db, design/psrr.toml; not in CI). Magic is needed for the layout.
+row psrr_db, design/psrr.toml; not in CI), `make datasheet` (docs/datasheet.md and its plots from a sign-off
+run's values files: `make datasheet BUILD=<a clone's build folder>`). Magic is needed for the layout.
 
 ## Layout of the project
 
@@ -184,7 +185,10 @@ open in signoff/pending (sim-cost, sim-accuracy).
 CI: the sign-off runs its jobs side by side and a command bench runs its own decks side by side, so what counts
 is the machine's total and the longest single run. CI keeps tone_ideal (two 1,579-period runs), startup (three
 runs at four corners, 820 periods a corner), offset (five samples of 640 periods), idd, the block benches at four
-corners and the two faults' reruns (idd at tt; settle at four corners), about 12,000 whole-filter periods. Left
+corners and the faults' reruns (idd at tt; settle and the model at four corners), about 12,000 whole-filter
+periods, and the model bench: 11 runs a corner (nominal and 10 mismatch samples), each with its own block runs
+(about 100 CPU-seconds at tt: the capacitor array, six integ cells, gains, residuals, the gain curve and .noise)
+and the model's own work (some 20 s, most of it dr_db's THD search). Left
 out for time, each in signoff/pending with what it showed: the tone bench (`make tone`, 3,117 periods a corner),
 overload (`make overload`, 2 x 5,271 periods a corner) and psrr (`make psrr`). The CI run above took 75 minutes
 on 8 cores (440 CPU-minutes; the sign-off's spec part 63 minutes, its faults 12), with the overload run at ss_cold
