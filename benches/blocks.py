@@ -6,7 +6,7 @@ from cells/), runs them (at most JOBS at once, one thread each), parses what the
 failed run, a missing or non-finite figure or a failed check. Nothing is cached: every call simulates what it
 returns.
 
-    capacitances() -> {"path": {name: {"narrow": F, "wide": F}}, "ci": {k: F}, "cs": {k: F}}
+    capacitances() -> {"path": {name: {"narrow": F, "wide": F}}, "ci": {k: F}, "cs": {k: F}, "cd": {k: F}}
     position_gain(detail=False) -> {k: {"gain": V/V, "residual": fraction, "settle_ns": ns}}
     swing_curve(k=6) -> (v_out_diff array V, gain array V/V)
     ota_noise(detail=False) -> {k: V^2}
@@ -22,12 +22,16 @@ capacitances: two decks side by side.
   source, destination, kind and sign come from design/units.json; the side of the source that feeds side p follows
   from kind and sign (sp is the inverting input: a direct or zero-delay path of sign +1, or a full-delay one of
   sign -1, comes from the source's other side), and the destination's other side must take under CROSS_MAX of the
-  charge, so a crossing slip fails. Both sides are measured; the figure is their mean. Narrow: bw = 0; wide:
+  charge, so a crossing slip fails. Both sides are measured; the figure is their mean, each side's charge less
+  the cross term on the other side (differential). Narrow: bw = 0; wide:
   bw = vdd. The resonators' Cs are the integ cell's, not tnet paths.
   integ deck: six instances of the integ cell as the netlist gives it (each its own mismatch draw), powered from
   the bias cell (copy k for instance k), outputs and inputs held at vdd/2 by 0 V sources, cmc on a bench-only DC
   path to vbcmK; clocks static with Cs's left plate on xp (s) and its right plate on the summing node (de), the
-  paths of a dump. Ci: charge into sp (sn) per volt on outp (outn); Cs: per volt on xp (xn). Mean of both sides.
+  paths of a dump. Ci: charge into sp (sn) per volt on outp (outn); Cs: per volt on xp (xn). A second deck (hold:
+  Cs's right plate on vcm) gives Cd, the cell's stray coupling from xp straight to the summing node (6.2 fF at
+  tt, extracted), which the Cs figure holds (see integ_caps). Every figure is differential: each side's charge
+  less what the same drive puts on the other side (1.1 fF on Ci and 1.2 fF on Cs at tt), mean of both sides.
 
 The frozen decks (gain: six positions; noise: six positions; swing: one): the bias cell and integ cells, each with
   its OTA's inputs brought out (loop.integ_probe) and a differential break in series with them, frozen in its
@@ -273,7 +277,7 @@ def tnet_caps(log, plan, design):
                 if c <= 0 or abs(leak) > CROSS_MAX * c:
                     raise RunError(f"{name} side {side}, {rng}: {c * 1e15:.3f} fF into {dest}, {leak * 1e15:.3f} fF "
                                    f"into {other} (driven from {src} in {ph}): not the path's side")
-                out.setdefault(name, {}).setdefault(rng, {})[side] = c
+                out.setdefault(name, {}).setdefault(rng, {})[side] = c - leak   # differential
     names = [p["name"] for p in design["paths"] if "plain" not in p["units"]]
     if sorted(out) != sorted(names):
         raise RunError(f"paths measured {sorted(out)}, topology {sorted(names)}")
@@ -296,11 +300,18 @@ def _static(levels):
     return nets
 
 
-def integ_cap_deck(includes, text, vdd):
+def integ_cap_deck(includes, text, vdd, hold=False):
+    """Ci and Cs of six integ instances. dump (hold False): Cs's left plate on xp (s) and its right plate on the
+    summing node (de): the charge into sp per volt on xp is Cs plus any direct coupling from xp to sp. hold: the
+    right plate on vcm (se) instead, so the same charge is the direct coupling alone, which the dump figure
+    less this one removes (a direct coupling moves the summing node with x itself, not with its sample)."""
     probe = loop.integ_probe(text)
-    lines = ["* blocks: Ci and Cs of six integ instances, OTA powered, clocks static (Cs from xp to the summing node)",
+    lines = ["* blocks: Ci and Cs of six integ instances, OTA powered, clocks static "
+             + ("(Cs's right plate on vcm: xp's direct coupling to the summing node)" if hold
+                else "(Cs from xp to the summing node)"),
              *includes, probe, *_bias_lines(text, vdd), f"vcmb vcmb 0 {vdd / 2}"]
-    clocks = _static({"s": 1, "se": 0, "d": 0, "de": 1, "p1": 1, "p2": 0})
+    clocks = _static({"s": 1, "se": 1, "d": 0, "de": 0, "p1": 1, "p2": 0} if hold else
+                     {"s": 1, "se": 0, "d": 0, "de": 1, "p1": 1, "p2": 0})
     for k in positions.POSITIONS:
         nodes = dict(clocks, xp=f"x{k}p", xn=f"x{k}n", sp=f"s{k}p", sn=f"s{k}n", outp=f"o{k}p", outn=f"o{k}n",
                      rp=f"r{k}p", rn=f"r{k}n", vcm="vcmb", vbn=f"vbn{k}", vbp=f"vbp{k}", vbcm=f"vbcm{k}",
@@ -310,7 +321,7 @@ def integ_cap_deck(includes, text, vdd):
         lines += [f"vh_{n}{k}{s} {n}{k}{s} vcmb dc 0 ac 0" for n in ("x", "s", "o") for s in SIDES]
         lines.append(f"rck{k} c{k} vbcm{k} {R_CM:g} noisy=0")
     lines += [".control", "set num_threads=1", "option numdgt=10"]
-    for drive, what in (("o", "ci"), ("x", "cs")):
+    for drive, what in ((("x", "cd"),) if hold else (("o", "ci"), ("x", "cs"))):
         for side in SIDES:
             lines += charge_lines([f"vh_{drive}{k}{side}" for k in positions.POSITIONS],
                                   {f"{what}_{k}{side}_{rd}": f"vh_s{k}{rd}"
@@ -319,20 +330,38 @@ def integ_cap_deck(includes, text, vdd):
     return "\n".join(lines) + "\n"
 
 
-def integ_caps(log):
-    """({k: Ci}, {k: Cs}) from the integ deck's log, each the mean of both sides, checked."""
-    out = {"ci": {}, "cs": {}}
-    for what in out:
-        for k in positions.POSITIONS:
-            sides = []
-            for side in SIDES:
-                v = read_values(log, [f"{what}_{k}{side}_{side}", f"{what}_{k}{side}_{OTHER_SIDE[side]}"])
-                c, leak = v[f"{what}_{k}{side}_{side}"], v[f"{what}_{k}{side}_{OTHER_SIDE[side]}"]
-                if c <= 0 or abs(leak) > CROSS_MAX * c:
-                    raise RunError(f"I{k} {what} side {side}: {c * 1e15:.3f} fF, other side {leak * 1e15:.3f} fF")
-                sides.append(c)
-            out[what][k] = sum(sides) / 2
-    return out["ci"], out["cs"]
+def _differential(log, what, k):
+    """The differential charge per volt of `what` at position k: each side's own charge less what the same
+    drive puts on the other side (a cross coupling counts against the differential path), mean of both sides;
+    checked (positive, the cross coupling under CROSS_MAX)."""
+    sides = []
+    for side in SIDES:
+        v = read_values(log, [f"{what}_{k}{side}_{side}", f"{what}_{k}{side}_{OTHER_SIDE[side]}"])
+        c, leak = v[f"{what}_{k}{side}_{side}"], v[f"{what}_{k}{side}_{OTHER_SIDE[side]}"]
+        if c <= 0 or abs(leak) > CROSS_MAX * c:
+            raise RunError(f"I{k} {what} side {side}: {c * 1e15:.3f} fF, other side {leak * 1e15:.3f} fF")
+        sides.append(c - leak)
+    return sum(sides) / 2
+
+
+def integ_caps(log, hold_log):
+    """({k: Ci}, {k: Cs}, {k: Cd}) from the integ decks' logs, differential (see _differential). Cs is the dump
+    deck's figure, which holds the cell's stray coupling Cd from Cs's source to the summing node (the hold deck's
+    figure, under CROSS_MAX of it). Which of Cs and Cs - Cd the clocked cell transfers is open: Cd's charge goes
+    in while the integrator holds and comes out at the dump, which argues for Cs - Cd (0.40352 of Ci at tt), yet
+    the clocked integrators' own steps (residual deck: 0.4044 to 0.4062) lie nearer Cs (0.40645); the model takes
+    Cs, and the bench prints Cd (design notes, the model's centre; signoff/pending, model-accuracy)."""
+    ci, cs, cd = {}, {}, {}
+    for k in positions.POSITIONS:
+        ci[k] = _differential(log, "ci", k)
+        dump = _differential(log, "cs", k)
+        direct = sum(read_values(hold_log, [f"cd_{k}{side}_{side}"])[f"cd_{k}{side}_{side}"]
+                     - read_values(hold_log, [f"cd_{k}{side}_{OTHER_SIDE[side]}"])[f"cd_{k}{side}_{OTHER_SIDE[side]}"]
+                     for side in SIDES) / 2
+        if not 0 <= direct < CROSS_MAX * dump:
+            raise RunError(f"I{k}: direct coupling xp to sp {direct * 1e15:.3f} fF against Cs {dump * 1e15:.3f} fF")
+        cs[k], cd[k] = dump, direct
+    return ci, cs, cd
 
 
 def capacitances():
@@ -340,10 +369,11 @@ def capacitances():
     includes, text = _sources()
     vdd, design = _vdd(), _design()
     tdeck, plan = tnet_deck(includes, text, design, vdd)
-    tlog, ilog = _run([_write("blocks_tnet.sp", tdeck),
-                       _write("blocks_integ_caps.sp", integ_cap_deck(includes, text, vdd))])
-    ci, cs = integ_caps(ilog)
-    return {"path": tnet_caps(tlog, plan, design), "ci": ci, "cs": cs}
+    tlog, ilog, hlog = _run([_write("blocks_tnet.sp", tdeck),
+                             _write("blocks_integ_caps.sp", integ_cap_deck(includes, text, vdd)),
+                             _write("blocks_integ_hold.sp", integ_cap_deck(includes, text, vdd, hold=True))])
+    ci, cs, cd = integ_caps(ilog, hlog)
+    return {"path": tnet_caps(tlog, plan, design), "ci": ci, "cs": cs, "cd": cd}
 
 
 # ---- 2 to 4: the frozen decks (gain, swing, noise) ---------------------------------------------------------
@@ -700,9 +730,10 @@ def all_blocks(k_swing=6):
     sdeck, xs = swing_deck(includes, text, vdd, design, k_swing)
     decks = [rdeck, _write("blocks_noise.sp", noise_deck(includes, text, vdd, design, files)),
              _write("blocks_swing.sp", sdeck), _write("blocks_gain.sp", gain_deck(includes, text, vdd, design)),
-             _write("blocks_tnet.sp", tdeck), _write("blocks_integ_caps.sp", integ_cap_deck(includes, text, vdd))]
-    _, _, slog, glog, tlog, ilog = _run(decks)
-    ci, cs = integ_caps(ilog)
-    caps = {"path": tnet_caps(tlog, plan, design), "ci": ci, "cs": cs}
+             _write("blocks_tnet.sp", tdeck), _write("blocks_integ_caps.sp", integ_cap_deck(includes, text, vdd)),
+             _write("blocks_integ_hold.sp", integ_cap_deck(includes, text, vdd, hold=True))]
+    _, _, slog, glog, tlog, ilog, hlog = _run(decks)
+    ci, cs, cd = integ_caps(ilog, hlog)
+    caps = {"path": tnet_caps(tlog, plan, design), "ci": ci, "cs": cs, "cd": cd}
     noise = {k: noise_record(decks[1].parent / f) for k, f in files.items()}
     return caps, _position_gain(glog, _read_residual(data, vdd), True), swing_result(slog, xs, k_swing), noise

@@ -5,7 +5,8 @@ makes at the same corner and seed (benches/blocks.py, through the sign-off heade
 extracted):
 
     every path's effective capacitance   an ngspice run of the capacitor array (tnet) and of six integ cells
-                                          (Ci, Cs of each position, own mismatch draws)
+                                          (Ci, Cs of each position, own mismatch draws; Cs holds the cell's
+                                          stray coupling from its source to the summing node, printed apart)
     each position's DC gain, residual     its OTA with its own bias copy; the residual of its settling phase
     gain against swing                    the OTA's DC gain against differential output (compression), I6's
                                           curve, scaled to each position's gain at rest
@@ -97,10 +98,12 @@ def input_at_thd(ladder, lo, hi, steps=14):
 def block_parameters():
     """The block runs at this corner and seed, printed as comments: (caps, gains, swing curve, OTA noise)."""
     caps, gains, (v_sw, a_sw), detail = blocks.all_blocks()       # one set of runs, side by side
+    stray = caps.pop("cd")                                          # printed; held in Cs (blocks.integ_caps)
     noise = {k: r["variance"] for k, r in detail.items()}
     print("# block runs at this corner and seed (ngspice, the sign-off netlist):")
     for k in zl.POSITIONS:
-        print(f"# I{k}: Ci {caps['ci'][k] * 1e15:.2f} fF, Cs {caps['cs'][k] * 1e15:.2f} fF, "
+        print(f"# I{k}: Ci {caps['ci'][k] * 1e15:.2f} fF, Cs {caps['cs'][k] * 1e15:.2f} fF "
+              f"(holding {stray[k] * 1e15:.2f} fF from its source straight to the summing node), "
               f"A {20 * math.log10(gains[k]['gain']):.2f} dB, residual {gains[k]['residual']:.3e}, "
               f"settles in {gains[k]['settle_ns']:.1f} ns; OTA noise {math.sqrt(noise[k]) * 1e6:.1f} uV rms a sample "
               f"({detail[k]['in_260k'] * 1e9:.2f} nV/rtHz input-referred at 260 kHz)")

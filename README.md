@@ -64,13 +64,13 @@ on this commit. **Block run**: the ota_ac and overload runs of the OTA and bench
 | alias_db (own): gain from n x 4 MHz +-260 kHz | within +-1.5 dB | +0.115 | | | | alias, ideal elements, CI run | met (the interface asks the source for 50 dB there) |
 | integ_gain_db (signoff/integ.toml): OTA gain inside the drawn cell | at least 70 dB | 77.94 | | 74.71 | 79.47 | integ_gain, extracted, `signoff run signoff/integ.toml` of 02:21 on this layout | met; SIGNOFF PASS |
 | psrr_db (stretch), 3 mismatch samples | at least 30 dB | 4.78 worst (4.78 to 23.48) | | | | psrr, extracted, `signoff sim design/psrr.toml psrr --corner tt --samples 3` (17:07), outside CI; trace of the worst sample in the design notes | missed (stretch; pending) |
-| center_khz, narrow | 257.4 to 262.6 kHz | 260.78 | 260.67 | 260.63 | 260.93 | model, sim (model bench, 22:30 to 22:45) | met (design's unit counts: 259.90; the drawn Cs/Ci is 0.35% high: design notes) |
-| bw_narrow_khz / bw_wide_khz | at least 5 / 10 kHz | 6.38 / 12.42 | 6.39 / 12.47 | 6.35 / 12.43 | 6.38 / 12.37 | model, sim | met |
-| ripple_narrow_db / ripple_wide_db | at most 1.5 dB | 0.51 / 0.55 | 0.51 / 0.55 | 0.50 / 0.54 | 0.52 / 0.56 | model, sim | met |
-| rejection_db, narrow, 20 kHz off centre outward | at least 50 dB | 60.02 (10 samples: 59.95 to 60.04) | 60.03 | 59.78 | 60.10 | model, sim (nominal at each corner; the 10 samples a corner in CI) | met |
-| notch_khz, upper zero | 277.406 to 280.194 kHz | 279.62 | 279.51 | 279.46 | 279.76 | model, sim | met (0.43 kHz from the window's edge at ff_cold) |
+| center_khz, narrow | 257.4 to 262.6 kHz | 260.53 | 260.45 | 260.40 | 260.65 | model, sim (model bench, 2026-12-24 23:49) | met (design's unit counts: 259.90; the drawn Cs/Ci is 0.26% high as the model takes it, an open question: design notes, the model's centre) |
+| bw_narrow_khz / bw_wide_khz | at least 5 / 10 kHz | 6.38 / 12.41 | 6.38 / 12.46 | 6.35 / 12.42 | 6.38 / 12.37 | model, sim | met |
+| ripple_narrow_db / ripple_wide_db | at most 1.5 dB | 0.51 / 0.55 | 0.51 / 0.55 | 0.49 / 0.54 | 0.51 / 0.55 | model, sim | met |
+| rejection_db, narrow, 20 kHz off centre outward | at least 50 dB | 60.01 (10 samples of the first-cut blocks: 59.95 to 60.04) | 60.02 | 59.77 | 60.08 | model, sim (nominal at each corner; the 10 samples a corner in CI) | met |
+| notch_khz, upper zero | 277.406 to 280.194 kHz | 279.35 | 279.27 | 279.22 | 279.47 | model, sim | met (0.72 kHz from the window's edge at ff_cold; with Cs less its stray coupling it would be 277.31 at tt: pending model-accuracy) |
 | max_pole_radius (own) | under 1 | 0.99863 | 0.99864 | 0.99858 | 0.99865 | model, sim | met |
-| dr_db (stretch), 1% THD input to the narrow passband's noise | at least 66 dB | 55.46 | 56.42 | 53.39 | 55.77 | model, sim; noise 1.61 mV rms at tt (OTAs 1.27, kT/C 1.00); a lower bound at tt (under 1% THD to the gain curve's end) | missed (stretch; pending dr-stretch) |
+| dr_db (stretch), 1% THD input to the narrow passband's noise | at least 66 dB | 55.48 | 56.42 | 53.40 | 55.72 | model, sim; noise 1.61 mV rms at tt (OTAs 1.27, kT/C 1.00); a lower bound at tt (under 1% THD to the gain curve's end) | missed (stretch; pending dr-stretch) |
 
 Planted faults: model_unit_slip (one unit too many on zx13's ground leg in the array's netlist) against
 notch_khz, in CI: the model, which takes every path's capacitance from an ngspice run of the netlist, puts the

@@ -10,7 +10,7 @@ schematic or extracted (the drawn integrator in all six positions) for each figu
 |---|---|---|
 | R1 phase plan, termination delays | tests/test_design.py (phase plan, both ranges' ideal response); bench model_ideal | met: model_ideal_db 0.0077 dB (model_ideal, no corner, ideal elements) |
 | R2 reference is the switched ladder, not an RC equivalent | bench model_ideal: the z-domain model (model/ladder.py, the one implementation of the ladder's equations) with ideal OTAs and exact ratios against the ideal-element switched ladder (pulse response over 1.5 ms, DTFT); the model's time run against the same ladder's 200-cycle tone (tone bench's convention) | met: 0.0077 dB narrow, 0.0026 dB wide (model_ideal, CI run and sim on the model); the tone from reset 0.002 dB and 0.03 deg apart (ideal model against benches/ideal_ladder.py, narrow, 260 kHz, 2026-12-24 21:55) |
-| R3 bw switches couplings, terminations and input only | tests/test_design.py (bw doubles exactly those paths; both unit sets' responses); the model bench in both ranges from the array's simulated capacitances (bwsel cell switching the legs) | met: bw_wide_khz 12.42 / 12.47 / 12.43 / 12.37 kHz and ripple_wide_db 0.55 dB or less at the four corners (model, sim of the model bench, 2026-12-24 22:30 to 22:45) |
+| R3 bw switches couplings, terminations and input only | tests/test_design.py (bw doubles exactly those paths; both unit sets' responses); the model bench in both ranges from the array's simulated capacitances (bwsel cell switching the legs) | met: bw_wide_khz 12.41 / 12.46 / 12.42 / 12.37 kHz and ripple_wide_db 0.55 dB or less at the four corners (model, sim of the model bench, 2026-12-24 23:49) |
 | R4 bw exercised on transistors | bench tone_ideal: narrow 260 kHz, wide 260 and 255 kHz against the ideal ladder; own row sel_narrow_db | met: function_tt_db 0.779 dB (worst: narrow 260 kHz), narrow 255 kHz 10.25 dB under 260 kHz (tone_ideal, 100 cycles from reset, tt, extracted, `signoff sim` of 08:32); 0.426 dB and 16.8 dB on the first-cut schematic over 200 cycles (the first whole circuit's sign-off run) |
 | R5 model check blind to centre error and unstable poles | own rows phase_err_deg (tone bench: transistors against the model's run of the same stimulus) and max_pole_radius (model bench, both ranges) | max_pole_radius met: 0.99858 to 0.99865 at the four corners (model, sim); phase_err_deg open: the tone bench runs outside CI for its time (pending; its figures there) |
 | R6 inner resonators clip before the output | design script's node-peak table (every integrator scaled to the output's peak, both ranges); bench overload at ss_cold and ss_hot, own row recover_us, inner peaks printed | scaling met in the design script; overload on the extracted filter: recover_us 0 us at ss_cold and ss_hot, inner peaks at 0.5 Vrms 0.200 to 0.305 V a side, in the 2x burst up to 0.488 V a side (o5, ss_cold) (overload, extracted, 18:47; outside CI, pending recover_us) |
@@ -18,7 +18,7 @@ schematic or extracted (the drawn integrator in all six positions) for each figu
 | R8 switch resistance budget | bench tgate_ron, own row ron_max_ohm; bench settle (real switches) | ron_max_ohm 1247 Ohm at ss_cold, 2 Ron Cs 2.0 ns (tgate_ron, schematic); settle_ns 59.5 ns worst (ss_hot, I6) with the real switches (settle, schematic, sign-off run) |
 | R9 bias fault and the five unchecked bias copies | benches settle, ota_gain, loop: worst of six positions, each with its bias copy; fault bias_master_ratio caught by idd_ma; fault bias_copy (one position's copy) caught by settle_ns | met on the extracted integ: settle, ota_gain and loop print the worst of six positions with their bias copies at every corner (README); fault bias_master_ratio caught by idd_ma in CI; fault bias_copy against settle_ns: with it I6 settles in 115.92 / 117.65 / 115.58 / 108.87 ns at tt / ss_cold / ss_hot / ff_cold against 100 ns (settle, extracted, `signoff sim` on a patched copy, 2026-12-24 15:40 to 16:10), once the settle bench's steadiness margin was mended (design notes, a planted fault lost to the settle bench's steadiness check); in CI: see the README's planted faults |
 | R10 CI time | speed probe (seconds per clock period, whole filter, tt) and CI wall time, both in the README | budget not met after three recorded attempts (docs/attempts/sim-cost-1.md to -3.md): 0.59 s a period at tt on an idle core (extracted); CI 75 minutes on 8 cores (440 CPU-minutes) with an overload run beside it, 64 minutes alone, under the 90-minute bound; the tone bench at four corners left outside CI for it (README, Simulation cost; pending sim-cost) |
-| R11 OTA noise above kT/C | dr_db (model bench, stretch): the narrow passband's noise from kT/C of every switched path and each OTA's .noise (block runs), with the breakdown printed | missed (stretch): 55.46 / 56.42 / 53.39 / 55.77 dB at tt / ss_cold / ss_hot / ff_cold against 66 dB; at tt the OTAs give 1.27 mV and kT/C 1.00 mV of 1.61 mV rms, so the OTA noise is above kT/C as the finding feared (model, sim; pending dr-stretch) |
+| R11 OTA noise above kT/C | dr_db (model bench, stretch): the narrow passband's noise from kT/C of every switched path and each OTA's .noise (block runs), with the breakdown printed | missed (stretch): 55.48 / 56.42 / 53.40 / 55.72 dB at tt / ss_cold / ss_hot / ff_cold against 66 dB; at tt the OTAs give 1.27 mV and kT/C 1.00 mV of 1.61 mV rms, so the OTA noise is above kT/C as the finding feared (model, sim; pending dr-stretch) |
 | R12 vcm = vdd/2 +-30 mV, settled within 10 us | bias cell (vcm divider, 2 x 5 kOhm after a start-up failure: design notes); startup bench (output common modes against vdd/2, own row cm_err_mv) | met: final output common modes within 22 mV of vdd/2 at every corner (startup, schematic, sign-off run) |
 | R13 loop bench missed the hold phase | bench loop: both phases, both loops, operating point from a settled clocked transient, worst of six positions | met: pm_deg 65.7 deg worst (ff_cold, I4 hold), cm_pm_deg 91.5 deg worst, both ranges (loop, extracted, CI run of 04:15); the 65 deg budget is met at every corner |
 | R14 reset shorted the CMFB sense capacitors | cmfb cell: no switch across the sense caps; the CMFB keeps running from the clock in reset and charges each sense cap to vcm - vbcm before the release (static ties to vcm were tried first and loaded vcm: design notes); own row startup_rst_us | met: startup_rst_us 0 at every corner, the common modes already within 20 mV at the release (startup, schematic, sign-off run) |
