@@ -43,7 +43,7 @@ on this commit. **Block run**: the ota_ac and overload runs of the OTA and bench
 |---|---|---|---|---|---|---|---|
 | function_tt_db: transistors against the ideal ladder, worst of narrow 260, wide 260, wide 255 kHz (100 cycles from reset) | at most 1.5 dB | 0.779 | | | | tone_ideal, extracted, sim (08:32; narrow 260 kHz -0.779 dB and -21.1 deg, wide 260 kHz -0.444 dB, wide 255 kHz -0.311 dB) | met |
 | sel_narrow_db (own): narrow, 260 over 255 kHz | at least 8 dB | 10.25 | | | | tone_ideal, extracted, same run (the ideal ladder gives 13.8 dB at cycle 100) | met |
-| tone: 260 kHz from reset, 200 cycles, gain over the last 20 (tone_agree_db and phase_err_deg need the model) | | -0.98 dB, -125.4 deg | -0.78 dB, -135.4 deg | -1.21 dB, -136.0 deg | +2.18 dB, -131.8 deg | tone, extracted, `make tone` (09:07), outside CI | open: the model's half |
+| tone: 260 kHz from reset, 200 cycles, last 20: transistors, the model on the same stimulus, err_db (tone_agree_db, at most 1.5 dB) and phase_err_deg (own, at most 20 deg) | | -0.98 dB, -125.4 deg; model -0.40 dB, -66.7 deg; 0.585 dB, 58.7 deg | unfinished when this was written | -1.21 dB, -136.0 deg; model -0.53 dB, -73.5 deg; 0.681 dB, 62.5 deg | +2.18 dB, -131.8 deg; model -0.45 dB, -60.6 deg; 2.625 dB, 71.2 deg | tone, extracted, `make tone` (22:35), outside CI, with the model of that time (Cs 0.1% above today's) | tone_agree_db missed at ff_cold, phase_err_deg missed everywhere (pending; model-accuracy) |
 | settle_ns, worst of six positions, steps about vcm and to the swing's edges | at most 100 ns | 70.7 | 78.4 | 79.1 | 57.7 | settle, extracted, CI run, narrow range (both ranges in the replay of the earlier bench: within 0.4 ns) | met |
 | ota_gain_db, worst position | at least 70 dB | 76.56 | 77.28 | 71.04 | 79.14 | ota_gain, extracted, CI run (both ranges; the narrow range alone gave 76.564 at tt, sim) | met |
 | pm_deg, worst position, phase and range | at least 60 deg | 66.36 | 67.52 | 68.26 | 65.66 | loop, extracted, CI run | met (65 deg budget met) |
