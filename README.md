@@ -35,7 +35,10 @@ and seed: benches/blocks.py). Corners: tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C)
 (1.62 V, 125 C), ff_cold (1.98 V, -40 C). Every whole-filter figure carries the solver's error (0.16 dB and a few
 degrees on a tone at tt against tighter tolerances: see Simulation cost).
 
-Runs named in the table: **CI run**: `.ci/run` on a clean clone of commit 421bc88 (2026-12-24 17:50 to 19:05, 8 cores, with the overload run at ss_cold beside it for its first hour), whose circuit and benches are this commit's: `signoff run signoff/bpf260.toml` ended SIGNOFF OPEN with every row that failed on the pending list and both faults caught, and its figures are quoted from its table; every figure it shares with the CI run of 09:23 came out the same but settle's, whose bench changed (design notes, a planted fault lost to the settle bench's steadiness check). **Replay**: the settle records of a sign-off run of the same circuit (02:53) measured again
+Runs named in the table: **CI run of 040df4e**: `.ci/run` on a clean clone of commit 040df4e (2026-12-24 23:56
+to 2026-12-25 01:27, 8 cores): `signoff run signoff/bpf260.toml` ended SIGNOFF OPEN (spec 27 of 31, every failure on
+the pending list; faults 3 of 3 caught) and signoff/integ.toml SIGNOFF PASS; its transistor figures came out the
+same as the CI run of 421bc88's, whose circuit they share. **CI run**: `.ci/run` on a clean clone of commit 421bc88 (2026-12-24 17:50 to 19:05, 8 cores, with the overload run at ss_cold beside it for its first hour), whose circuit and benches are this commit's: `signoff run signoff/bpf260.toml` ended SIGNOFF OPEN with every row that failed on the pending list and both faults caught, and its figures are quoted from its table; every figure it shares with the CI run of 09:23 came out the same but settle's, whose bench changed (design notes, a planted fault lost to the settle bench's steadiness check). **Replay**: the settle records of a sign-off run of the same circuit (02:53) measured again
 by this commit's settle bench (the 1 ns end guard). **sim**: `signoff sim signoff/bpf260.toml BENCH --corner C`
 on this commit. **Block run**: the ota_ac and overload runs of the OTA and bench work (schematic, this OTA).
 
@@ -43,7 +46,7 @@ on this commit. **Block run**: the ota_ac and overload runs of the OTA and bench
 |---|---|---|---|---|---|---|---|
 | function_tt_db: transistors against the ideal ladder, worst of narrow 260, wide 260, wide 255 kHz (100 cycles from reset) | at most 1.5 dB | 0.779 | | | | tone_ideal, extracted, sim (08:32; narrow 260 kHz -0.779 dB and -21.1 deg, wide 260 kHz -0.444 dB, wide 255 kHz -0.311 dB) | met |
 | sel_narrow_db (own): narrow, 260 over 255 kHz | at least 8 dB | 10.25 | | | | tone_ideal, extracted, same run (the ideal ladder gives 13.8 dB at cycle 100) | met |
-| tone: 260 kHz from reset, 200 cycles, last 20: transistors, the model on the same stimulus, err_db (tone_agree_db, at most 1.5 dB) and phase_err_deg (own, at most 20 deg) | | -0.98 dB, -125.4 deg; model -0.40 dB, -66.7 deg; 0.585 dB, 58.7 deg | unfinished when this was written | -1.21 dB, -136.0 deg; model -0.53 dB, -73.5 deg; 0.681 dB, 62.5 deg | +2.18 dB, -131.8 deg; model -0.45 dB, -60.6 deg; 2.625 dB, 71.2 deg | tone, extracted, `make tone` (22:35), outside CI, with the model of that time (Cs 0.1% above today's) | tone_agree_db missed at ff_cold, phase_err_deg missed everywhere (pending; model-accuracy) |
+| tone: 260 kHz from reset, 200 cycles, last 20: transistors, the model on the same stimulus, err_db (tone_agree_db, at most 1.5 dB) and phase_err_deg (own, at most 20 deg) | | -0.98 dB, -125.4 deg; model -0.40 dB, -66.7 deg; 0.585 dB, 58.7 deg | -0.78 dB, -135.4 deg; model -0.31 dB, -71.3 deg; 0.473 dB, 64.0 deg | -1.21 dB, -136.0 deg; model -0.53 dB, -73.5 deg; 0.681 dB, 62.5 deg | +2.18 dB, -131.8 deg; model -0.45 dB, -60.6 deg; 2.625 dB, 71.2 deg | tone, extracted, `make tone` (22:35), outside CI, with the model of that time (Cs 0.1% above today's) | tone_agree_db missed at ff_cold, phase_err_deg missed everywhere (pending; model-accuracy) |
 | settle_ns, worst of six positions, steps about vcm and to the swing's edges | at most 100 ns | 70.7 | 78.4 | 79.1 | 57.7 | settle, extracted, CI run, narrow range (both ranges in the replay of the earlier bench: within 0.4 ns) | met |
 | ota_gain_db, worst position | at least 70 dB | 76.56 | 77.28 | 71.04 | 79.14 | ota_gain, extracted, CI run (both ranges; the narrow range alone gave 76.564 at tt, sim) | met |
 | pm_deg, worst position, phase and range | at least 60 deg | 66.36 | 67.52 | 68.26 | 65.66 | loop, extracted, CI run | met (65 deg budget met) |
@@ -64,17 +67,17 @@ on this commit. **Block run**: the ota_ac and overload runs of the OTA and bench
 | alias_db (own): gain from n x 4 MHz +-260 kHz | within +-1.5 dB | +0.115 | | | | alias, ideal elements, CI run | met (the interface asks the source for 50 dB there) |
 | integ_gain_db (signoff/integ.toml): OTA gain inside the drawn cell | at least 70 dB | 77.94 | | 74.71 | 79.47 | integ_gain, extracted, `signoff run signoff/integ.toml` of 02:21 on this layout | met; SIGNOFF PASS |
 | psrr_db (stretch), 3 mismatch samples | at least 30 dB | 4.78 worst (4.78 to 23.48) | | | | psrr, extracted, `signoff sim design/psrr.toml psrr --corner tt --samples 3` (17:07), outside CI; trace of the worst sample in the design notes | missed (stretch; pending) |
-| center_khz, narrow | 257.4 to 262.6 kHz | 260.53 | 260.45 | 260.40 | 260.65 | model, sim (model bench, 2026-12-24 23:49) | met (design's unit counts: 259.90; the drawn Cs/Ci is 0.26% high as the model takes it, an open question: design notes, the model's centre) |
-| bw_narrow_khz / bw_wide_khz | at least 5 / 10 kHz | 6.38 / 12.41 | 6.38 / 12.46 | 6.35 / 12.42 | 6.38 / 12.37 | model, sim | met |
-| ripple_narrow_db / ripple_wide_db | at most 1.5 dB | 0.51 / 0.55 | 0.51 / 0.55 | 0.49 / 0.54 | 0.51 / 0.55 | model, sim | met |
-| rejection_db, narrow, 20 kHz off centre outward | at least 50 dB | 60.01 (10 samples of the first-cut blocks: 59.95 to 60.04) | 60.02 | 59.77 | 60.08 | model, sim (nominal at each corner; the 10 samples a corner in CI) | met |
-| notch_khz, upper zero | 277.406 to 280.194 kHz | 279.35 | 279.27 | 279.22 | 279.47 | model, sim | met (0.72 kHz from the window's edge at ff_cold; with Cs less its stray coupling it would be 277.31 at tt: pending model-accuracy) |
-| max_pole_radius (own) | under 1 | 0.99863 | 0.99864 | 0.99858 | 0.99865 | model, sim | met |
-| dr_db (stretch), 1% THD input to the narrow passband's noise | at least 66 dB | 55.48 | 56.42 | 53.40 | 55.72 | model, sim; noise 1.61 mV rms at tt (OTAs 1.27, kT/C 1.00); a lower bound at tt (under 1% THD to the gain curve's end) | missed (stretch; pending dr-stretch) |
+| center_khz, narrow | 257.4 to 262.6 kHz | 260.53 | 260.45 | 260.40 | 260.65 | model, CI run of 040df4e (the sim of 23:49 gave the same) | met (design's unit counts: 259.90; the drawn Cs/Ci is 0.26% high as the model takes it, an open question: design notes, the model's centre) |
+| bw_narrow_khz / bw_wide_khz | at least 5 / 10 kHz | 6.38 / 12.41 | 6.38 / 12.46 | 6.35 / 12.42 | 6.38 / 12.37 | model, CI run of 040df4e | met |
+| ripple_narrow_db / ripple_wide_db | at most 1.5 dB | 0.51 / 0.55 | 0.51 / 0.55 | 0.49 / 0.54 | 0.51 / 0.55 | model, CI run of 040df4e | met |
+| rejection_db, narrow, 20 kHz off centre outward | at least 50 dB | 59.93 to 60.03 | 59.94 to 60.04 | 59.68 to 59.80 | 60.02 to 60.10 | model, CI run of 040df4e, 10 mismatch samples a corner | met |
+| notch_khz, upper zero | 277.406 to 280.194 kHz | 279.35 | 279.27 | 279.22 | 279.47 | model, CI run of 040df4e | met (0.72 kHz from the window's edge at ff_cold; with Cs less its stray coupling it would be 277.31 at tt: pending model-accuracy) |
+| max_pole_radius (own) | under 1 | 0.99863 | 0.99864 | 0.99858 | 0.99865 | model, CI run of 040df4e | met |
+| dr_db (stretch), 1% THD input to the narrow passband's noise | at least 66 dB | 55.48 | 56.42 | 53.40 | 55.72 | model, CI run of 040df4e; noise 1.61 mV rms at tt (OTAs 1.27, kT/C 1.00); a lower bound at tt (under 1% THD to the gain curve's end) | missed (stretch; pending dr-stretch) |
 
 Planted faults: model_unit_slip (one unit too many on zx13's ground leg in the array's netlist) against
 notch_khz, in CI: the model, which takes every path's capacitance from an ngspice run of the netlist, puts the
-notch at 285.59 kHz at tt (model bench on a patched copy, sim); bias_master_ratio (the master bias diode with one finger in four) against idd_ma, in CI;
+notch at 285.24 to 285.38 kHz at the four corners (CI run of 040df4e); bias_master_ratio (the master bias diode with one finger in four) against idd_ma, in CI;
 layout_cut_net (one via of the drawn integrator left out) against LVS in signoff/integ.toml, in CI; bias_copy
 (position 6's bias copy at half current) against settle_ns, in CI: with the fault I6 settles in 115.92 / 117.65 /
 115.58 / 108.87 ns at tt / ss_cold / ss_hot / ff_cold against 100 ns, the other five positions within 0.3 ns of
@@ -188,10 +191,11 @@ runs at four corners, 820 periods a corner), offset (five samples of 640 periods
 corners and the faults' reruns (idd at tt; settle and the model at four corners), about 12,000 whole-filter
 periods, and the model bench: 11 runs a corner (nominal and 10 mismatch samples), each with its own block runs
 (about 100 CPU-seconds at tt: the capacitor array, six integ cells, gains, residuals, the gain curve and .noise)
-and the model's own work (some 20 s, most of it dr_db's THD search). Left
-out for time, each in signoff/pending with what it showed: the tone bench (`make tone`, 3,117 periods a corner),
-overload (`make overload`, 2 x 5,271 periods a corner) and psrr (`make psrr`). The CI run above took 75 minutes
-on 8 cores (440 CPU-minutes; the sign-off's spec part 63 minutes, its faults 12), with the overload run at ss_cold
-beside it for its first hour; the run of 2026-12-24 10:55 with the machine to itself took 64 minutes (413
-CPU-minutes). Both are under the 90-minute bound of the plan and over the 30-minute aim.
+and the model's own work (some 20 s, most of it dr_db's THD search). Left out for time, each in signoff/pending with what it showed: the tone bench (`make tone`, 3,117 periods a corner),
+overload (`make overload`, 2 x 5,271 periods a corner) and psrr (`make psrr`). The CI run of 040df4e, with the
+model bench, printed a wall time of 89 minutes for `make test` on 8 cores (90 minutes 20 s for the whole of
+.ci/run; 528 CPU-minutes; the sign-off's spec part 67 minutes, its faults 22, the model fault's four reruns
+with them), with the tone runs' last corner beside it for its first ten minutes: at the 90-minute bound of the
+plan, and three times the 30-minute aim. Before the model bench, the CI run of 421bc88 took 75 minutes (440
+CPU-minutes) and one with the machine to itself 64 minutes (413 CPU-minutes).
 On 2 cores the same work would take about four times as long, past CI's limit.
