@@ -77,7 +77,9 @@ def thd(ladder, amp):
 def input_at_thd(ladder, lo, hi, steps=14):
     """The largest input amplitude found under 1% THD (bisection between lo and hi, THD rising with amplitude),
     and whether the amplitude just above it gave 1% THD or more (True) or drove an integrator past the end of its
-    gain curve while still under 1% (False: the figure is then a lower bound of the 1% point)."""
+    gain curve while still under 1% (False: the figure is then taken at the curve's end, not at the 1% point; the
+    model has no clipping of its own past the curve, and the input there may lie beyond the interface's range, so
+    it is no bound of the true 1% point either way)."""
     t_lo, _ = thd(ladder, lo)
     for hi in (hi, 2 * hi, 4 * hi, 8 * hi):            # up to where THD or the curve's end stops the tone
         t_hi, _ = thd(ladder, hi)
@@ -150,8 +152,9 @@ def main():
     ktc = math.sqrt(sum(r * r for name, r in parts.items() if name.startswith("ktc")))
     ota = math.sqrt(sum(r * r for name, r in parts.items() if name.startswith("ota")))
     if not reached:
-        print(f"# dr_db is a lower bound: THD stays under 1% ({thd_at:.3%} at {amp:.4f} V input peak) up to the "
-              f"end of the gain curve ({v_sw[-1]:.2f} V differential, where the gain has collapsed)")
+        print(f"# dr_db is not at 1% THD: THD stays under 1% ({thd_at:.3%} at {amp:.4f} V input peak) up to the "
+              f"end of the gain curve ({v_sw[-1]:.2f} V differential); the signal is taken there, past the swing's "
+              f"edge and, above 0.707 V peak, past the interface's input range, so it bounds nothing")
     print(f"# dynamic range (estimate): under 1% THD up to {amp:.4f} V input peak, {out_rms * 1e3:.2f} mV rms out; noise "
           f"{lo / 1e3:.2f} to {hi / 1e3:.2f} kHz: {total * 1e6:.1f} uV rms (kT/C {ktc * 1e6:.1f}, OTAs {ota * 1e6:.1f})")
     for name, r in sorted(parts.items(), key=lambda kv: -kv[1]):

@@ -65,7 +65,7 @@ def test_input_at_thd_finds_the_crossing_and_says_whether_it_was_reached(monkeyp
     assert amp == pytest.approx(1.2, rel=1e-3) and amp < 1.2 and reached
     amp, reached = zdomain.input_at_thd(None, 0.05, 0.5)             # hi too low: doubled until past 1%
     assert amp == pytest.approx(1.2, rel=1e-3) and reached
-    # under 1% everywhere, then past the curve's end at 1.4 V: a lower bound, flagged
+    # under 1% everywhere, then past the curve's end at 1.4 V: taken at the curve's end, flagged
     monkeypatch.setattr(zdomain, "thd", lambda _l, amp: (0.004, 1.0) if amp < 1.4 else (math.inf, math.nan))
     amp, reached = zdomain.input_at_thd(None, 0.05, 2.0)
     assert amp == pytest.approx(1.4, rel=1e-3) and amp < 1.4 and not reached

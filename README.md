@@ -73,7 +73,7 @@ on this commit. **Block run**: the ota_ac and overload runs of the OTA and bench
 | rejection_db, narrow, 20 kHz off centre outward | at least 50 dB | 59.93 to 60.03 | 59.94 to 60.04 | 59.68 to 59.80 | 60.02 to 60.10 | model, CI run of 040df4e, 10 mismatch samples a corner | met |
 | notch_khz, upper zero | 277.406 to 280.194 kHz | 279.35 | 279.27 | 279.22 | 279.47 | model, CI run of 040df4e | met (0.72 kHz from the window's edge at ff_cold; with Cs less its stray coupling it would be 277.31 at tt: pending model-accuracy) |
 | max_pole_radius (own) | under 1 | 0.99863 | 0.99864 | 0.99858 | 0.99865 | model, CI run of 040df4e | met |
-| dr_db (stretch), 1% THD input to the narrow passband's noise | at least 66 dB | 55.48 | 56.42 | 53.40 | 55.72 | model, CI run of 040df4e; noise 1.61 mV rms at tt (OTAs 1.27, kT/C 1.00); a lower bound at tt (under 1% THD to the gain curve's end) | missed (stretch; pending dr-stretch) |
+| dr_db (stretch), 1% THD input to the narrow passband's noise | at least 66 dB | 55.48 | 56.42 | 53.40 | 55.72 | model, CI run of 040df4e; noise 1.61 mV rms at tt (OTAs 1.27, kT/C 1.00); at tt taken at the gain curve's end, under 1% THD there and past the input range: no bound of the 1% point | missed (stretch; pending dr-stretch) |
 
 Planted faults: model_unit_slip (one unit too many on zx13's ground leg in the array's netlist) against
 notch_khz, in CI: the model, which takes every path's capacitance from an ngspice run of the netlist, puts the

@@ -131,8 +131,9 @@ between the narrow range's -3 dB edges. At tt the output noise there is 1.61 mV 
 nV/rtHz input-referred at 260 kHz, 100 to 120 uV rms a sample), kT/C 1.00 mV, most of it the resonators' Cs
 (model bench, tt, sim of 2026-12-24 22:38; the bench prints the breakdown). The signal end is the input that gives
 1% THD at the output in the model's time run with the gain-against-swing curve; at tt the output stays under 1%
-THD up to the end of the measured curve (1.4 V differential, where the gain is 41 dB down), so the figure there
-is a lower bound and the bench says so.
+THD up to the end of the measured curve (1.4 V differential, where the gain is 41 dB down), so the signal is
+taken there, at 2.7 V input peak, past the interface's 0.5 Vrms and the swing's edge, where the model has no
+clipping of its own: the figure is not the 1% point and bounds it neither way; the bench says so.
 
 Estimates on paper, not runs:
 
