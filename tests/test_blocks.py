@@ -148,3 +148,31 @@ def test_a_missing_or_garbled_transient_record_raises(tmp_path):
     short.write_text("".join(f"{i * 1e-9:.3e} 0 " * 8 + "\n" for i in range(100)))
     with pytest.raises(RunError):
         blocks._read_residual(short, 1.8)
+
+
+def _integ_logs(ci=(2.0e-12, 1.0e-15), cs=(0.85e-12, 1.2e-15), cd=(6.0e-15, 0.1e-15), swap_n=False):
+    """Logs of the two integ decks for six positions: (own side, other side) charges per volt; swap_n gives side
+    n other values, so a side mix-up shows."""
+    dump, hold = [], []
+    for k in range(1, 7):
+        for side, other in (("p", "n"), ("n", "p")):
+            f = 1.1 if (swap_n and side == "n") else 1.0
+            dump += [f"ci_{k}{side}_{side} = {ci[0] * f:.6e}", f"ci_{k}{side}_{other} = {ci[1]:.6e}",
+                     f"cs_{k}{side}_{side} = {cs[0] * f:.6e}", f"cs_{k}{side}_{other} = {cs[1]:.6e}"]
+            hold += [f"cd_{k}{side}_{side} = {cd[0]:.6e}", f"cd_{k}{side}_{other} = {cd[1]:.6e}"]
+    return "\n".join(dump) + "\n", "\n".join(hold) + "\n"
+
+
+def test_integ_caps_are_differential_and_keep_the_stray_apart():
+    ci, cs, cd = blocks.integ_caps(*_integ_logs())
+    assert ci[3] == pytest.approx(2.0e-12 - 1.0e-15, rel=1e-6)          # each side less its cross term
+    assert cs[3] == pytest.approx(0.85e-12 - 1.2e-15, rel=1e-6)         # the dump figure, stray held in it
+    assert cd[3] == pytest.approx(6.0e-15 - 0.1e-15, rel=1e-6)
+    ci, _, _ = blocks.integ_caps(*_integ_logs(swap_n=True))             # unequal sides: their mean
+    assert ci[1] == pytest.approx((2.0e-12 + 2.2e-12) / 2 - 1.0e-15, rel=1e-6)
+    for bad in (dict(cd=(-1e-15, 0.0)), dict(cd=(0.2e-12, 0.0)), dict(ci=(2.0e-12, 0.5e-12))):
+        with pytest.raises(RunError):                                   # a negative or too large stray, a side slip
+            blocks.integ_caps(*_integ_logs(**bad))
+    dump, hold = _integ_logs()
+    with pytest.raises(RunError):
+        blocks.integ_caps(dump, hold.replace("cd_4p_p", "cd_4p_x"))     # a missing figure
