@@ -94,6 +94,8 @@ OTHER_SIDE = {"p": "n", "n": "p"}
 F_CAP = 1e5               # Hz: Im(i)/(2 pi f); the largest switch time constant (12.5 kOhm x 0.1 pF) turns the
                           # phase by 1e-3 rad here
 CROSS_MAX = 0.1           # the destination's other side takes less than this fraction of a path's charge
+CD_FLOOR = 1e-17          # F: a stray coupling Cd this close to zero is zero (the schematic cell has none; its AC
+                          # charge reads some 1e-20 F either side), under 0.2% of the drawn cell's 6 fF
 F_DC = 1.0                # Hz: DC gain, far under the output pole (about 10 kHz)
 R_DC = 1e8                # Ohm, noiseless: a copy of each output into its summing node (open above 800 Hz across Ci)
 R_CM = 1e8                # Ohm, noiseless: the output CM, less vcm, plus vbcmK into cmc
@@ -358,9 +360,9 @@ def integ_caps(log, hold_log):
         direct = sum(read_values(hold_log, [f"cd_{k}{side}_{side}"])[f"cd_{k}{side}_{side}"]
                      - read_values(hold_log, [f"cd_{k}{side}_{OTHER_SIDE[side]}"])[f"cd_{k}{side}_{OTHER_SIDE[side]}"]
                      for side in SIDES) / 2
-        if not 0 <= direct < CROSS_MAX * dump:
+        if not -CD_FLOOR <= direct < CROSS_MAX * dump:
             raise RunError(f"I{k}: direct coupling xp to sp {direct * 1e15:.3f} fF against Cs {dump * 1e15:.3f} fF")
-        cs[k], cd[k] = dump, direct
+        cs[k], cd[k] = dump, max(direct, 0.0)
     return ci, cs, cd
 
 

@@ -16,18 +16,19 @@ from run import header
 
 T = 250e-9
 RESET = 40            # periods of reset before a tone starts (10 us: vcm settles, R12)
-# Solver tolerances of every whole-filter deck: ngspice's reltol (1e-3, which keeps the switched charge), a wider
-# truncation tolerance (trtol 25 against 7) and current and voltage floors (abstol 0.1 nA, vntol 10 uV) to fit
-# the simulation-cost budget (design review R10). Chosen against the ideal-element ladder, 400 periods of a
-# 260 kHz tone from reset (tt, schematic): these stay within 0.9% of its output; trtol 25 with reltol 3e-3 was
-# off by 43%, trtol 12 with reltol 3e-3 by 4.7% (design notes: whole-filter simulation cost).
-SOLVER = "abstol=1e-10 vntol=1e-5 trtol=25"
+# Solver tolerances of every whole-filter deck: ngspice's reltol (1e-3), a tight truncation tolerance (trtol 2.5
+# against ngspice's 7) and current and voltage floors (abstol 0.1 nA, vntol 10 uV). Chosen by the convergence
+# study (design notes, whole-filter convergence: benches/convergence.py, 500 periods of the 260 kHz tone from
+# reset at the four corners and at ff 1.98 V 27 C, each against reltol 1e-4 tightened once more): the cheapest
+# set within 0.1 dB and 2 deg of the reference at every corner. The truncation tolerance sets how finely the clock
+# generator's edges are followed; the first set (trtol 25) was 20 deg off at ff 27 C, trtol 4 up to 4 deg.
+SOLVER = "abstol=1e-10 vntol=1e-5 trtol=2.5"
 CM_NODES = [f"xdut.o{k}{s}" for k in range(1, 6) for s in "pn"] + ["outp", "outn"]
 
 
 def deck(title, data_file, periods, tones=(), tone_start=RESET, bw=0, rst_release=RESET, supply=None,
          vectors=("v(outp)-v(outn)", "v(inp)-v(inn)"), sampled=True, clock_follows_supply=False, burst=None,
-         options=SOLVER, clock_start=0):
+         options=SOLVER, clock_start=0, mid_ground=False):
     """One whole-filter run of `periods` clock periods.
 
     tones: [(freq, differential peak V)], each a sine from phase 0 at tone_start periods.
@@ -38,20 +39,28 @@ def deck(title, data_file, periods, tones=(), tone_start=RESET, bw=0, rst_releas
     clock_start: period from which the clock runs; before it clk is held low (a clock that comes late, after
         the supply and after rst's release).
     sampled: options interp, so wrdata writes the vectors at every k T.
+    mid_ground: the deck's node 0 at mid-supply (vss at -vdd/2) and every bench source referred to vss. The
+        circuit is the same; ngspice's Newton test on node voltages (reltol |v| + vntol) then sees the summing
+        nodes, plates and outputs, which sit near vdd/2, at their signal and not at 0.9 V. Vectors of absolute
+        node voltages must then be read against v(vss).
     """
+    g = "vss" if mid_ground else "0"
+    vr = (lambda node: f"v({node}, {g})") if mid_ground else (lambda node: f"v({node})")
     t0 = tone_start * T
     stop = periods * T
     lines = [f"* bpf260 whole filter: {title}", *header(),
-             "xdut vddip 0 inp inn outp outn clk iref bw rst bpf260",
-             f"vsup vdd 0 {supply or '{vdd}'}", "vmeas vdd vddip 0",
-             f"vclkraw clkraw 0 pulse(0 1 {clock_start * T + 10e-9:.4e} 1n 1n {T / 2 - 1e-9:.4e} {T:.4e})",
-             ("bclk clks 0 v = v(vdd) * v(clkraw)" if clock_follows_supply else "bclk clks 0 v = {vdd} * v(clkraw)"),
+             *(["vmid 0 vss {vdd/2}"] if mid_ground else []),
+             f"xdut vddip {g} inp inn outp outn clk iref bw rst bpf260",
+             f"vsup vdd {g} {supply or '{vdd}'}", "vmeas vdd vddip 0",
+             f"vclkraw clkraw {g} pulse(0 1 {clock_start * T + 10e-9:.4e} 1n 1n {T / 2 - 1e-9:.4e} {T:.4e})",
+             (f"bclk clks {g} v = {vr('vdd')} * {vr('clkraw')}" if clock_follows_supply else
+              f"bclk clks {g} v = {{vdd}} * {vr('clkraw')}"),
              "rclk clks clk 50",
              "iiref vdd iref 10u", "rir vdd iref 10meg", "cir vdd iref 1p",
-             ("vrst rst 0 0" if rst_release is None else
-              f"brst rst 0 v = v(vdd) * min(1, max(0, ({rst_release * T:.4e} - time) / 1n))" if clock_follows_supply else
-              f"vrst rst 0 pwl(0 {{vdd}} {rst_release * T - 1e-9:.4e} {{vdd}} {rst_release * T:.4e} 0)"),
-             f"vbw bw 0 {'{vdd}' if bw else 0}", "vicm vicm 0 0.9"]
+             (f"vrst rst {g} 0" if rst_release is None else
+              f"brst rst {g} v = {vr('vdd')} * min(1, max(0, ({rst_release * T:.4e} - time) / 1n))" if clock_follows_supply else
+              f"vrst rst {g} pwl(0 {{vdd}} {rst_release * T - 1e-9:.4e} {{vdd}} {rst_release * T:.4e} 0)"),
+             f"vbw bw {g} {'{vdd}' if bw else 0}", f"vicm vicm {g} 0.9"]
     for side, sign in (("p", 1), ("n", -1)):
         nodes = [f"in{side}0"] + [f"in{side}{k}" for k in range(1, len(tones))] + ["vicm"]
         if not tones:
@@ -64,11 +73,11 @@ def deck(title, data_file, periods, tones=(), tone_start=RESET, bw=0, rst_releas
                              f"(time > {b0:.4e} && time < {b1:.4e} ? {factor:g} : 1) * sin({2 * math.pi * f:.8e} * (time - {t0:.4e}))")
             else:
                 lines.append(f"vin{side}{k} {nodes[k]} {nodes[k + 1]} sin(0 {amp} {f:g} {t0:.4e})")
-    lines += ["rinp inp0 inp 1k", "rinn inn0 inn 1k", "coutp outp 0 1p", "coutn outn 0 1p",
+    lines += ["rinp inp0 inp 1k", "rinn inn0 inn 1k", f"coutp outp {g} 1p", f"coutn outn {g} 1p",
               ".save " + " ".join(sorted({name for v in vectors for name in _nodes(v)})),
               f".options {'interp ' if sampled else ''}{options}".rstrip(),
               f".tran {T:.4e} {stop:.4e} 0 {T / 25:.4e}",
-              ".control", "set num_threads=1", "option numdgt=10", "run",
+              ".control", "set num_threads=1", "option numdgt=10", "run", "rusage all",
               f"wrdata {data_file} {' '.join(vectors)}", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 

@@ -8,7 +8,7 @@ averaged, time-weighted, over the last 40 periods (20 to 30 us), after vcm and t
     idd_ma   mean supply current, mA
 """
 
-from run import folder, ngspice
+from run import YIELD, folder, ngspice
 import filter as whole
 from model import measure
 
@@ -20,7 +20,7 @@ def main():
     work = folder()
     (work / "idd.sp").write_text(whole.deck("supply current, clocked, no input", "idd.txt", PERIODS,
                                             vectors=("i(vmeas)",), sampled=False))
-    ngspice(work / "idd.sp")
+    ngspice(work / "idd.sp", nice=YIELD)
     t, (i,) = measure.read_wrdata(work / "idd.txt", 1)
     idd = measure.mean_between(t, i, (PERIODS - WINDOW) * whole.T, PERIODS * whole.T)
     print(f"idd_ma = {idd * 1e3:.4f}")

@@ -38,7 +38,7 @@ import os
 import re
 from pathlib import Path
 
-from run import ROOT, RunError, folder, ngspice_all, signoff_netlist
+from run import ROOT, YIELD, RunError, folder, ngspice_all, signoff_netlist
 from run import _device as run_device
 from netlist import instance, joined, position_loads
 import positions
@@ -320,7 +320,8 @@ def settled_states(work, text, header, netlist, vdd, cases=CASES):
         deck = work / f"loop_tran_{g + 1}{tag(bw)}.sp"
         deck.write_text(tran_deck(text, header, netlist, GROUPS[g], bw))
         decks.append(deck)
-    return {case: frozen_state(log, vdd, GROUPS[case[0]]) for log, case in zip(ngspice_all(decks), cases)}
+    logs = ngspice_all(decks, nice=YIELD)
+    return {case: frozen_state(log, vdd, GROUPS[case[0]]) for log, case in zip(logs, cases)}
 
 
 def signoff_files():
@@ -345,7 +346,7 @@ def main():
         deck = work / f"loop_ac_{g + 1}{tag(bw)}_{ph}.sp"
         deck.write_text(ac_deck(text, header, netlist, GROUPS[g], ph, states[(g, bw)], control, bw))
         decks.append(deck)
-    logs = ngspice_all(decks)
+    logs = ngspice_all(decks, nice=YIELD)
     pm, cm, ugf, cm_ugf = {}, {}, {}, {}
     for (g, bw, ph), log in zip(runs, logs):
         err = check_op(log, ph, states[(g, bw)])

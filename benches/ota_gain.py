@@ -16,7 +16,7 @@ Prints gain_db (the worst, smallest, of the six positions: measure.worst), gain_
 a comment which position gave the worst. Any failed run, measurement or check exits non-zero.
 """
 
-from run import folder, ngspice_all
+from run import YIELD, folder, ngspice_all
 import loop
 import positions
 from model import measure
@@ -48,7 +48,7 @@ def main():
         deck = work / f"ota_gain_{g + 1}{loop.tag(bw)}_{ph}.sp"
         deck.write_text(loop.ac_deck(text, header, netlist, loop.GROUPS[g], ph, states[(g, bw)], control, bw))
         decks.append(deck)
-    logs = ngspice_all(decks)
+    logs = ngspice_all(decks, nice=YIELD)
     gains = {}
     for (g, bw, ph, ks), log in zip(runs, logs):
         err = loop.check_op(log, ph, states[(g, bw)])

@@ -29,15 +29,21 @@ def folder():
     return where
 
 
-def ngspice(deck):
-    """Run one deck (a Path) in its own folder; returns the log text. No time limit of its own: the bench's
-    `minutes` in the sign-off configuration bounds the run."""
+# CPU priority (nice) of the runs that are not the sign-off's longest: the sign-off runs its jobs side by side,
+# more ngspice runs than cores, and tone_ideal's two whole-filter runs (about 80 CPU-minutes each) end last; the
+# shorter benches' runs yield the cores to them. It changes no figure, only which run waits.
+YIELD = 10
+
+
+def ngspice(deck, nice=0):
+    """Run one deck (a Path) in its own folder, at CPU priority nice (0, or YIELD); returns the log text. No
+    time limit of its own: the bench's `minutes` in the sign-off configuration bounds the run."""
     deck = Path(deck)
     log = deck.with_suffix(".log")
     env = dict(os.environ, OMP_NUM_THREADS="1")
+    command = (["nice", "-n", str(nice)] if nice else []) + ["ngspice", "-b", deck.name]
     with open(log, "w") as out:
-        done = subprocess.run(["ngspice", "-b", deck.name], cwd=deck.parent, stdout=out, stderr=subprocess.STDOUT,
-                              env=env)
+        done = subprocess.run(command, cwd=deck.parent, stdout=out, stderr=subprocess.STDOUT, env=env)
     text = log.read_text(errors="replace")
     bad = [m.group(0) for m in ERRORS.finditer(text)]
     if done.returncode != 0 or bad:
@@ -45,11 +51,11 @@ def ngspice(deck):
     return text
 
 
-def ngspice_all(decks):
+def ngspice_all(decks, nice=0):
     """Run decks side by side, one thread each, as many at once as there are decks (at most the cores)."""
     cores = max(1, min(len(decks), len(os.sched_getaffinity(0))))
     with concurrent.futures.ThreadPoolExecutor(max_workers=cores) as pool:
-        return list(pool.map(ngspice, decks))
+        return list(pool.map(lambda deck: ngspice(deck, nice), decks))
 
 
 # ---- identical devices in parallel ---------------------------------------------------------------------------

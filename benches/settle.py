@@ -49,7 +49,7 @@ from pathlib import Path
 
 import numpy as np
 
-from run import ROOT, RunError, folder, ngspice_all, signoff_netlist
+from run import ROOT, YIELD, RunError, folder, ngspice_all, signoff_netlist
 from netlist import UNIT_TT, instance as _instance, mim as _mim, position_loads  # noqa: F401 (tests)
 import positions
 from model import measure
@@ -259,7 +259,7 @@ def main():
         deck_file = work / f"settle{tag}.sp"
         deck_file.write_text(deck(netlist, env["SIGNOFF_HEADER"], f"settle{tag}.txt", vdd / 2, bw))
         decks.append(deck_file)
-    ngspice_all(decks)
+    ngspice_all(decks, nice=YIELD)
     figures, steps = {}, []
     for bw, tag in RANGES.items():
         t, vecs = measure.read_wrdata(work / f"settle{tag}.txt", 15)

@@ -26,15 +26,21 @@ import os
 
 import numpy as np
 
-from run import folder, ngspice
+from run import YIELD, folder, ngspice
 import filter as whole
 from model import measure
 
 RAMP = 10e-6
-PERIODS = 240          # 60 us
+# Each run lasts AFTER periods (25 us) past its last event (the ramp's end, the release, the clock's start): the
+# common modes settle within 3.4 us of the ramp's end, 0 us of the release and 4.9 us of a late clock at every
+# corner (startup, extracted, CI run of 040df4e), so the final value (the mean of the last 5 us) is taken some 15
+# us after the slowest, and a common mode still moving by 20 mV there fails. The first runs lasted 60 to 75 us.
+AFTER = 100
+PERIODS = 40 + AFTER   # run 1: 35 us
 RELEASE = 80           # runs 2 and 3: rst falls at 20 us
+RELEASE_PERIODS = RELEASE + AFTER
 CLOCK = 100            # run 3: clk held low until 25 us
-LATE_PERIODS = CLOCK + 200
+LATE_PERIODS = CLOCK + AFTER
 
 
 def common_modes(data_file):
@@ -62,13 +68,13 @@ def main():
     ramp = f"pwl(0 0 {RAMP:.4e} {{vdd}})"
     (work / "ramp.sp").write_text(whole.deck("supply ramp, rst low", "ramp.txt", PERIODS, rst_release=None,
                                              supply=ramp, vectors=vectors, clock_follows_supply=True))
-    (work / "release.sp").write_text(whole.deck("supply ramp in reset, then release", "release.txt", PERIODS + RELEASE - 40,
+    (work / "release.sp").write_text(whole.deck("supply ramp in reset, then release", "release.txt", RELEASE_PERIODS,
                                                 rst_release=RELEASE, supply=ramp, vectors=vectors, clock_follows_supply=True))
     (work / "late.sp").write_text(whole.deck("supply ramp in reset, release, then a late clock", "late.txt", LATE_PERIODS,
                                              rst_release=RELEASE, supply=ramp, vectors=vectors, clock_follows_supply=True,
                                              clock_start=CLOCK))
-    with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:   # two runs at a time
-        list(pool.map(ngspice, [work / "ramp.sp", work / "release.sp", work / "late.sp"]))
+    with concurrent.futures.ThreadPoolExecutor(max_workers=3) as pool:   # the three runs side by side
+        list(pool.map(lambda deck: ngspice(deck, nice=YIELD), [work / "ramp.sp", work / "release.sp", work / "late.sp"]))
     errors = []
     names = {"ramp": "startup_us", "release": "startup_rst_us", "late": "startup_late_us"}
     for name, t_from in (("ramp", 0.0), ("release", RELEASE * whole.T), ("late", CLOCK * whole.T)):

@@ -176,3 +176,12 @@ def test_integ_caps_are_differential_and_keep_the_stray_apart():
     dump, hold = _integ_logs()
     with pytest.raises(RunError):
         blocks.integ_caps(dump, hold.replace("cd_4p_p", "cd_4p_x"))     # a missing figure
+
+
+def test_a_cell_without_stray_coupling_gives_zero():
+    _, cs, cd = blocks.integ_caps(*_integ_logs(cd=(-3e-20, 2e-20)))    # the schematic cell: zero within noise
+    assert cd[2] == 0.0 and cs[2] == pytest.approx(0.85e-12 - 1.2e-15, rel=1e-6)
+    _, _, cd = blocks.integ_caps(*_integ_logs(cd=(0.0, 0.0)))
+    assert cd[5] == 0.0
+    with pytest.raises(RunError):                                       # a real negative coupling still fails
+        blocks.integ_caps(*_integ_logs(cd=(-0.05e-15, 0.0)))

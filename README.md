@@ -32,10 +32,18 @@ positions, with the clock generator, bias, bw switches and T-network array as sc
 and estimated wire loads), schematic (every block as schematic), ideal (the ideal-element ladder) or model (the
 z-domain model, `model/ladder.py`, with its parameters from block runs on the extracted integ at the same corner
 and seed: benches/blocks.py). Corners: tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C), ss_hot
-(1.62 V, 125 C), ff_cold (1.98 V, -40 C). Every whole-filter figure carries the solver's error (0.16 dB and a few
-degrees on a tone at tt against tighter tolerances: see Simulation cost).
+(1.62 V, 125 C), ff_cold (1.98 V, -40 C). Whole-filter figures of the CI run of 70259eb and of the tone runs of
+2026-12-25 are at the converged solver set (within 0.01 dB and 0.7 deg of reltol 1e-4 with trtol 7 on the
+tone at five corners: see Simulation cost); whole-filter figures of earlier runs (overload, psrr, the tone at
+ss_cold and ss_hot) were made under the first set, which was 0.1 to 0.18 dB and up to 2.3 deg off over 500
+periods at tt and the slow corners and 0.78 dB and 20 deg off at ff 27 C, and say so.
 
-Runs named in the table: **CI run of 040df4e**: `.ci/run` on a clean clone of commit 040df4e (2026-12-24 23:56
+Runs named in the table: **CI run of 70259eb**: `.ci/run` on a clean clone of commit 70259eb (2026-12-25 08:33
+to 10:35, 8 cores, with two tone runs beside it: see Simulation cost), the first at the converged solver set:
+`signoff run signoff/bpf260.toml` ended SIGNOFF OPEN (spec 27 of 31, every failure on the pending list; faults 3
+of 3 caught) and signoff/integ.toml SIGNOFF PASS; its block and model figures came out the same as the CI run of
+040df4e's. Its successor 72b5d82 only lowers the CPU priority of the shorter benches' runs, which changes no
+figure. **CI run of 040df4e**: `.ci/run` on a clean clone of commit 040df4e (2026-12-24 23:56
 to 2026-12-25 01:27, 8 cores): `signoff run signoff/bpf260.toml` ended SIGNOFF OPEN (spec 27 of 31, every failure on
 the pending list; faults 3 of 3 caught) and signoff/integ.toml SIGNOFF PASS; its transistor figures came out the
 same as the CI run of 421bc88's, whose circuit they share. **CI run**: `.ci/run` on a clean clone of commit 421bc88 (2026-12-24 17:50 to 19:05, 8 cores, with the overload run at ss_cold beside it for its first hour), whose circuit and benches are this commit's: `signoff run signoff/bpf260.toml` ended SIGNOFF OPEN with every row that failed on the pending list and both faults caught, and its figures are quoted from its table; every figure it shares with the CI run of 09:23 came out the same but settle's, whose bench changed (design notes, a planted fault lost to the settle bench's steadiness check). **Replay**: the settle records of a sign-off run of the same circuit (02:53) measured again
@@ -44,20 +52,20 @@ on this commit. **Block run**: the ota_ac and overload runs of the OTA and bench
 
 | row | limit | tt | ss_cold | ss_hot | ff_cold | bench, source, run | state |
 |---|---|---|---|---|---|---|---|
-| function_tt_db: transistors against the ideal ladder, worst of narrow 260, wide 260, wide 255 kHz (100 cycles from reset) | at most 1.5 dB | 0.779 | | | | tone_ideal, extracted, sim (08:32; narrow 260 kHz -0.779 dB and -21.1 deg, wide 260 kHz -0.444 dB, wide 255 kHz -0.311 dB) | met |
-| sel_narrow_db (own): narrow, 260 over 255 kHz | at least 8 dB | 10.25 | | | | tone_ideal, extracted, same run (the ideal ladder gives 13.8 dB at cycle 100) | met |
-| tone: 260 kHz from reset, 200 cycles, last 20: transistors, the model on the same stimulus, err_db (tone_agree_db, at most 1.5 dB) and phase_err_deg (own, at most 20 deg) | | -0.98 dB, -125.4 deg; model -0.40 dB, -66.7 deg; 0.585 dB, 58.7 deg | -0.78 dB, -135.4 deg; model -0.31 dB, -71.3 deg; 0.473 dB, 64.0 deg | -1.21 dB, -136.0 deg; model -0.53 dB, -73.5 deg; 0.681 dB, 62.5 deg | +2.18 dB, -131.8 deg; model -0.45 dB, -60.6 deg; 2.625 dB, 71.2 deg | tone, extracted, `make tone` (22:35), outside CI, with the model of that time (Cs 0.1% above today's) | tone_agree_db missed at ff_cold, phase_err_deg missed everywhere (pending; model-accuracy) |
-| settle_ns, worst of six positions, steps about vcm and to the swing's edges | at most 100 ns | 70.7 | 78.4 | 79.1 | 57.7 | settle, extracted, CI run, narrow range (both ranges in the replay of the earlier bench: within 0.4 ns) | met |
-| ota_gain_db, worst position | at least 70 dB | 76.56 | 77.28 | 71.04 | 79.14 | ota_gain, extracted, CI run (both ranges; the narrow range alone gave 76.564 at tt, sim) | met |
-| pm_deg, worst position, phase and range | at least 60 deg | 66.36 | 67.52 | 68.26 | 65.66 | loop, extracted, CI run | met (65 deg budget met) |
-| cm_pm_deg, worst position, phase and range | at least 45 deg | 91.57 | 92.70 | 92.81 | 91.52 | loop, extracted, CI run | met |
-| idd_ma, clocked | at most 3 mA (tt) | 1.632 | | | | idd, extracted, CI run | met |
-| startup_us, ramp with rst low | at most 20 us | 11.22 | 13.39 | 11.90 | 10.91 | startup, extracted, CI run | met |
-| startup_rst_us (own), ramp in reset, then release | at most 20 us | 0 | 0 | 0 | 0 | startup, extracted, CI run | met (settled before the release) |
-| startup_late_us (own), clock held low until 5 us after the release | at most 20 us | 3.31 | 4.85 | 4.34 | 2.09 | startup, extracted, CI run | met |
-| cm_err_mv (own), final output CM against vdd/2, three runs | at most 50 mV | 8.47 | 4.67 | 4.90 | 12.38 | startup, extracted, CI run | met |
-| offset_mv (own), 5 mismatch samples, untrimmed | at most 20 mV | 4.18 worst (0.08 to 4.18) | | | | offset (600 periods), extracted, CI run | met |
-| recover_us (own), after a 2x burst at cycles 250 to 270 | at most 150 us | | 0 | 0 | | overload, extracted, `signoff sim design/overload.toml overload --corner ss_cold,ss_hot` (15:45 to 18:47), outside CI (`make overload`); reference steady within 0.041 / 0.019 dB, largest move after the burst 0.465 / 0.222 dB, largest inner peak 0.975 / 0.958 V differential (o5) | met outside CI (pending: not in CI's run) |
+| function_tt_db: transistors against the ideal ladder, worst of narrow 260, wide 260, wide 255 kHz (100 cycles from reset) | at most 1.5 dB | 0.752 | | | | tone_ideal, extracted, CI run of 70259eb (narrow 260 kHz -0.752 dB and -22.7 deg, wide 260 kHz -0.398 dB, wide 255 kHz -0.170 dB; the first set gave 0.779) | met |
+| sel_narrow_db (own): narrow, 260 over 255 kHz | at least 8 dB | 10.28 | | | | tone_ideal, extracted, same run (the ideal ladder gives 13.8 dB at cycle 100) | met |
+| tone: 260 kHz from reset, 200 cycles, last 20: transistors, the model on the same stimulus, err_db (tone_agree_db, at most 1.5 dB) and phase_err_deg (own, at most 20 deg) | | -0.98 dB, -125.4 deg; model -0.40 dB, -66.7 deg; 0.585 dB, 58.7 deg | -0.78 dB, -135.4 deg; model -0.31 dB, -71.3 deg; 0.473 dB, 64.0 deg | -1.21 dB, -136.0 deg; model -0.53 dB, -73.5 deg; 0.681 dB, 62.5 deg | +2.18 dB, -131.8 deg; model -0.45 dB, -60.6 deg; 2.625 dB, 71.2 deg | tone, extracted, `make tone` (2026-12-24 22:35), outside CI, under the first solver set and with the model of that time (Cs 0.1% above today's); the convergence study shows ff_cold's +2.18 dB to be that set's error; not yet rerun at the converged set | tone_agree_db missed at ff_cold, phase_err_deg missed everywhere, both on the first set's figures (pending; model-accuracy) |
+| settle_ns, worst of six positions, steps about vcm and to the swing's edges | at most 100 ns | 70.7 | 78.4 | 79.1 | 57.7 | settle, extracted, CI run of 70259eb, narrow range (both ranges in the replay of the earlier bench: within 0.4 ns) | met |
+| ota_gain_db, worst position | at least 70 dB | 76.56 | 77.28 | 71.04 | 79.14 | ota_gain, extracted, CI run of 70259eb (both ranges; the narrow range alone gave 76.564 at tt, sim) | met |
+| pm_deg, worst position, phase and range | at least 60 deg | 66.36 | 67.52 | 68.26 | 65.66 | loop, extracted, CI run of 70259eb | met (65 deg budget met) |
+| cm_pm_deg, worst position, phase and range | at least 45 deg | 91.57 | 92.70 | 92.81 | 91.52 | loop, extracted, CI run of 70259eb | met |
+| idd_ma, clocked | at most 3 mA (tt) | 1.633 | | | | idd, extracted, CI run of 70259eb | met |
+| startup_us, ramp with rst low | at most 20 us | 11.23 | 13.42 | 11.91 | 10.93 | startup, extracted, CI run of 70259eb | met |
+| startup_rst_us (own), ramp in reset, then release | at most 20 us | 0 | 0 | 0 | 0 | startup, extracted, CI run of 70259eb | met (settled before the release) |
+| startup_late_us (own), clock held low until 5 us after the release | at most 20 us | 3.32 | 4.85 | 4.35 | 2.06 | startup, extracted, CI run of 70259eb | met |
+| cm_err_mv (own), final output CM against vdd/2, three runs | at most 50 mV | 9.95 | 4.36 | 5.53 | 17.28 | startup, extracted, CI run of 70259eb (runs now end 25 us after their last event; they ended 40 to 50 us after it before) | met |
+| offset_mv (own), 5 mismatch samples, untrimmed | at most 20 mV | 3.94 worst (0.10 to 3.94) | | | | offset (440 periods), extracted, CI run of 70259eb | met |
+| recover_us (own), after a 2x burst at cycles 250 to 270 | at most 150 us | | 0 | 0 | | overload, extracted, `signoff sim design/overload.toml overload --corner ss_cold,ss_hot` (15:45 to 18:47), outside CI (`make overload`), under the first solver set, not yet rerun at the converged set; reference steady within 0.041 / 0.019 dB, largest move after the burst 0.465 / 0.222 dB, largest inner peak 0.975 / 0.958 V differential (o5) | met outside CI (pending: not in CI's run) |
 | swing_drop_db (own), gain at vcm +-0.45 V against vcm | at most 6 dB | 3.43 | 5.72 | 9.60 | 2.85 | ota_ac, schematic, block run | missed at ss_hot after three recorded attempts (pending) |
 | gap_ns / gap_max_ns (own), non-overlap | 2 to 5 ns | 3.26 | 3.18 | 4.04 | 2.72 | clkgen, schematic, CI run | met |
 | order_ns (own), early before late | at least 1 ns | 2.03 | 1.96 | 2.53 | 1.69 | clkgen, schematic, CI run | met |
@@ -66,7 +74,7 @@ on this commit. **Block run**: the ota_ac and overload runs of the OTA and bench
 | model_ideal_db: design's z-domain response against the ideal ladder | at most 0.1 dB | 0.0077 | | | | model_ideal, ideal elements, CI run | met |
 | alias_db (own): gain from n x 4 MHz +-260 kHz | within +-1.5 dB | +0.115 | | | | alias, ideal elements, CI run | met (the interface asks the source for 50 dB there) |
 | integ_gain_db (signoff/integ.toml): OTA gain inside the drawn cell | at least 70 dB | 77.94 | | 74.71 | 79.47 | integ_gain, extracted, `signoff run signoff/integ.toml` of 02:21 on this layout | met; SIGNOFF PASS |
-| psrr_db (stretch), 3 mismatch samples | at least 30 dB | 4.78 worst (4.78 to 23.48) | | | | psrr, extracted, `signoff sim design/psrr.toml psrr --corner tt --samples 3` (17:07), outside CI; trace of the worst sample in the design notes | missed (stretch; pending) |
+| psrr_db (stretch), 3 mismatch samples | at least 30 dB | 4.78 worst (4.78 to 23.48) | | | | psrr, extracted, `signoff sim design/psrr.toml psrr --corner tt --samples 3` (17:07), outside CI, under the first solver set, not yet rerun at the converged set; trace of the worst sample in the design notes | missed (stretch; pending) |
 | center_khz, narrow | 257.4 to 262.6 kHz | 260.53 | 260.45 | 260.40 | 260.65 | model, CI run of 040df4e (the sim of 23:49 gave the same) | met (design's unit counts: 259.90; the drawn Cs/Ci is 0.26% high as the model takes it, an open question: design notes, the model's centre) |
 | bw_narrow_khz / bw_wide_khz | at least 5 / 10 kHz | 6.38 / 12.41 | 6.38 / 12.46 | 6.35 / 12.42 | 6.38 / 12.37 | model, CI run of 040df4e | met |
 | ripple_narrow_db / ripple_wide_db | at most 1.5 dB | 0.51 / 0.55 | 0.51 / 0.55 | 0.49 / 0.54 | 0.51 / 0.55 | model, CI run of 040df4e | met |
@@ -136,11 +144,15 @@ numpy, scipy, matplotlib, pytest) and runs `make test`. The last line of `signof
 **SIGNOFF PASS** is signed off. SIGNOFF OPEN means that every failure stands in `signoff/pending` with its reason;
 this design is not signed off yet.
 
-`make` runs the benches side by side, one a core, and prints its wall time: 12 benches at tt on 8 cores in 3,000 s (50 minutes, tone_ideal the last; `make` on a clean clone of 421bc88, 2026-12-24 19:20, the machine otherwise idle). Other
+`make` runs the benches side by side, one a core, and prints its wall time: 12 benches at tt on 8 cores in 3,000 s
+(50 minutes, tone_ideal the last; `make` on a clean clone of 421bc88, 2026-12-24 19:20, the machine otherwise
+idle, under the first solver set; not timed at the converged set, which makes tone_ideal's runs about 3 times as
+long). Other
 targets: `make design` (the design script alone), `make gmid` (the gm/ID tables, ngspice sweeps at tt), `make
 layout` and `make layout-png` (the drawn integrator and its picture), `make crossings` (each block's shortest
 bench at three crossings outside the four corners, design/crossings.toml; not in CI), `make tone` (the tone runs
-at the four corners, design/tone.toml; not in CI), `make overload` (the overload runs at ss_cold and ss_hot, design/overload.toml; not in
+at the four corners, design/tone.toml; not in CI), `make convergence` (the whole-filter solver study,
+design/convergence.toml; not in CI), `make overload` (the overload runs at ss_cold and ss_hot, design/overload.toml; not in
 CI), `make psrr` (the stretch
 row psrr_db, design/psrr.toml; not in CI), `make datasheet` (docs/datasheet.md and its plots from a sign-off
 run's values files: `make datasheet BUILD=<a clone's build folder>`). Magic is needed for the layout.
@@ -171,31 +183,36 @@ run's values files: `make datasheet BUILD=<a clone's build folder>`). Magic is n
 ## Simulation cost
 
 Not met: the architecture budgets the whole filter at 0.25 s of ngspice a clock period on one core (design review
-R10). With the clock generator's NMOS at L 0.18 (the cold-convergence fix: design notes) and the whole-filter
-solver set (reltol 1e-3, trtol 25, abstol 0.1 nA, vntol 10 uV), the filter with the extracted integrator takes
-0.59 s a period at tt on an idle core (64-period probe) and 0.8 to 1.1 s with the machine full (140-period probes;
-tone_ideal's 1,579-period runs took 27 minutes, the tone bench's 3,117-period runs 50 to 59 minutes a corner,
-ss_cold the slowest). A larger largest time step did not help: the time points sit at the clock edges (design
-notes). ngspice's default trtol costs 1.7 times as much, reltol 1e-4 5.5 times, and KLU was slower still.
+R10). Every whole-filter deck takes the solver set that the convergence study chose (design notes, whole-filter
+convergence: `make convergence`, 500 periods of the 260 kHz tone from reset at the four corners and at ff 1.98 V
+27 C under eight sets): reltol 1e-3, trtol 2.5, abstol 0.1 nA, vntol 10 uV, the cheapest set within 0.1 dB and
+2 deg of reltol 1e-4 with trtol 7 at all five (it lies within 0.01 dB and 0.7 deg). The filter with the
+extracted integrator then takes about 200 time points and 1,000 to 1,200 Newton iterations a period, 2.29 s a
+period at tt and 2.38 s at ff_cold with 6 to 13 runs on the 8 cores (study runs of 2026-12-25 06:52 to 08:25;
+ngspice's own analysis time, which rises with the machine's load). Some 170 of the 200 points lie in the 10 ns
+after each clock edge, where the clock generator's edges at the switch gates are followed. The first set
+(trtol 25) took 0.59 s a period at tt on an idle core and 360 iterations a period, but crossed those edges in
+single 0.5 to 0.8 ns steps and was 0.78 dB and 20 deg off at ff 27 C and 1.05 dB off at ff_cold; trtol 4 and
+reltol 3e-4 were still 2 to 7 deg off at the fast corners. The budget's three recorded attempts are
+docs/attempts/sim-cost-1.md to -3.md; it stays open in signoff/pending (sim-cost).
 
-Those tolerances cost some accuracy: on the extracted filter an 800-period tone at tt moves by 0.16 dB and 0.7
-deg between the set above and reltol 1e-4, and reltol 3e-4 lies 5 deg off both (probe runs of 2026-12-24 15:54 to
-17:35: design notes, solver error on the extracted filter; on the first-cut OTA it was 0.9 dB and 30 deg).
-reltol 1e-4 costs 6 times as much (7.19 s a period beside other runs), which would take a 200-cycle tone run past
-6 hours a corner. The budget's three recorded attempts are docs/attempts/sim-cost-1.md to -3.md; both items stay
-open in signoff/pending (sim-cost, sim-accuracy).
+CI: the sign-off runs up to eight jobs side by side (a command bench runs its own decks side by side too) in the
+order of the specification's rows, so tone_ideal, the longest job (two whole-filter runs of 1,579 periods), starts
+some 11 minutes in, after the model bench's 44 runs and the block benches. CI keeps tone_ideal, startup (three
+runs at four corners, now 140 to 200 periods each, 25 us past their last event), offset (five samples of 440
+periods), idd (120 periods), the block benches at four corners, the model bench (11 runs a corner, each with its
+own block runs) and the faults' reruns (idd at tt; settle and the model at four corners). Left out for time,
+each in signoff/pending with what it showed: the tone bench (`make tone`, 3,117 periods a corner), overload
+(`make overload`, 2 x 5,271 periods a corner) and psrr (`make psrr`).
 
-CI: the sign-off runs its jobs side by side and a command bench runs its own decks side by side, so what counts
-is the machine's total and the longest single run. CI keeps tone_ideal (two 1,579-period runs), startup (three
-runs at four corners, 820 periods a corner), offset (five samples of 640 periods), idd, the block benches at four
-corners and the faults' reruns (idd at tt; settle and the model at four corners), about 12,000 whole-filter
-periods, and the model bench: 11 runs a corner (nominal and 10 mismatch samples), each with its own block runs
-(about 100 CPU-seconds at tt: the capacitor array, six integ cells, gains, residuals, the gain curve and .noise)
-and the model's own work (some 20 s, most of it dr_db's THD search). Left out for time, each in signoff/pending with what it showed: the tone bench (`make tone`, 3,117 periods a corner),
-overload (`make overload`, 2 x 5,271 periods a corner) and psrr (`make psrr`). The CI run of 040df4e, with the
-model bench, printed a wall time of 89 minutes for `make test` on 8 cores (90 minutes 20 s for the whole of
-.ci/run; 528 CPU-minutes; the sign-off's spec part 67 minutes, its faults 22, the model fault's four reruns
-with them), with the tone runs' last corner beside it for its first ten minutes: at the 90-minute bound of the
-plan, and three times the 30-minute aim. Before the model bench, the CI run of 421bc88 took 75 minutes (440
-CPU-minutes) and one with the machine to itself 64 minutes (413 CPU-minutes).
-On 2 cores the same work would take about four times as long, past CI's limit.
+The CI run of 70259eb, the first at the converged set, printed a wall time of 121 minutes and 568 CPU-minutes
+(user plus system of every child) on 8 cores, exit 0, with two tone runs of this machine beside it (at normal
+priority for its first 35 minutes, then at nice 19), which its CPU-minutes leave out. Its spec part took 106
+minutes and its faults 15: tone_ideal ran from 08:45 to 10:20, 95 minutes for about 77 CPU-minutes a run,
+sharing the cores with up to 20 other runs (startup's twelve and offset's five among them), while the other
+benches were done by 09:38. So its successor gives the shorter benches' ngspice runs a lower CPU priority (nice
+10: startup, offset, idd, settle, ota_gain, loop), which changes no figure: tone_ideal's runs then take the
+cores they need, and the sign-off should end about 15 to 25 minutes sooner (an estimate from the run's
+timeline: tone_ideal's 77 CPU-minutes from minute 11, then the faults' 15); that commit was not run through the
+whole of CI. The first set's CI (run of 040df4e) took 89 minutes and 528 CPU-minutes. On 2 cores the 568
+CPU-minutes alone would take about 4.7 hours, past CI's limit.
