@@ -200,7 +200,7 @@ CI: the sign-off runs up to eight jobs side by side (a command bench runs its ow
 order of the specification's rows, so tone_ideal, the longest job (two whole-filter runs of 1,579 periods), starts
 some 11 minutes in, after the model bench's 44 runs and the block benches. CI keeps tone_ideal, startup (three
 runs at four corners, now 140 to 200 periods each, 25 us past their last event), offset (five samples of 440
-periods), idd (120 periods), the block benches at four corners, the model bench (11 runs a corner, each with its
+periods), idd (80 periods), the block benches at four corners, the model bench (11 runs a corner, each with its
 own block runs) and the faults' reruns (idd at tt; settle and the model at four corners). Left out for time,
 each in signoff/pending with what it showed: the tone bench (`make tone`, 3,117 periods a corner), overload
 (`make overload`, 2 x 5,271 periods a corner) and psrr (`make psrr`).

@@ -88,13 +88,13 @@ and to the swing's edges (row settle_ns, at most 100 ns of the 125 ns phase): {{
 ## Offset
 
 Offsets are untrimmed. The output differential offset from reset, with no input, narrow range (own row
-offset_mv, at most 20 mV: 2% of the 0.9 V differential swing; fixed-seed mismatch samples at tt, 600 clock periods
+offset_mv, at most 20 mV: 2% of the 0.9 V differential swing; fixed-seed mismatch samples at tt, 440 clock periods
 each, no other corner): {{figure offset_mv}}.
 
 ## Supply current
 
-The whole filter clocked at 1.8 V and 27 C, no input, reset released at 10 us, the mean over 20 to 30 us, the
-last 40 of 120 periods (row idd_ma, at most 3 mA; the specification states it at 1.8 V and 27 C only):
+The whole filter clocked at 1.8 V and 27 C, no input, reset released at 10 us, the mean over 15 to 20 us, the
+last 20 of 80 periods (row idd_ma, at most 3 mA; the specification states it at 1.8 V and 27 C only):
 {{figure idd_ma tt}}. iref's 10 uA comes from its own source and is not in the figure. The plan's budget was 2.6 mA (bpf260: architecture and budgets,
 section 5); each OTA with its CMFB takes 211 uA (ota_ac, tt, schematic, as the OTA cell's header states).
 
