@@ -32,11 +32,11 @@ positions, with the clock generator, bias, bw switches and T-network array as sc
 and estimated wire loads), schematic (every block as schematic), ideal (the ideal-element ladder) or model (the
 z-domain model, `model/ladder.py`, with its parameters from block runs on the extracted integ at the same corner
 and seed: benches/blocks.py). Corners: tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C), ss_hot
-(1.62 V, 125 C), ff_cold (1.98 V, -40 C). Whole-filter figures of the CI run of 70259eb and of the tone runs of
-2026-12-25 are at the converged solver set (within 0.01 dB and 0.7 deg of reltol 1e-4 with trtol 7 on the
-tone at five corners: see Simulation cost); whole-filter figures of earlier runs (overload, psrr, the tone at
-ss_cold and ss_hot) were made under the first set, which was 0.1 to 0.18 dB and up to 2.3 deg off over 500
-periods at tt and the slow corners and 0.78 dB and 20 deg off at ff 27 C, and say so.
+(1.62 V, 125 C), ff_cold (1.98 V, -40 C). Whole-filter figures of the CI run of 70259eb, of the tone and psrr runs of
+2026-12-25 and of the idd sim of 13:47 are at the converged solver set (within 0.01 dB and 0.7 deg of reltol 1e-4
+with trtol 7 on the tone at five corners: see Simulation cost); the overload figures were made under the first
+set, which was 0.1 to 0.18 dB and up to 2.3 deg off over 500 periods at tt and the slow corners and 0.78 dB and
+20 deg off at ff 27 C, and say so.
 
 Runs named in the table: **CI run of 70259eb**: `.ci/run` on a clean clone of commit 70259eb (2026-12-25 08:33
 to 10:35, 8 cores, with two tone runs beside it: see Simulation cost), the first at the converged solver set:
@@ -54,12 +54,12 @@ on this commit. **Block run**: the ota_ac and overload runs of the OTA and bench
 |---|---|---|---|---|---|---|---|
 | function_tt_db: transistors against the ideal ladder, worst of narrow 260, wide 260, wide 255 kHz (100 cycles from reset) | at most 1.5 dB | 0.752 | | | | tone_ideal, extracted, CI run of 70259eb (narrow 260 kHz -0.752 dB and -22.7 deg, wide 260 kHz -0.398 dB, wide 255 kHz -0.170 dB; the first set gave 0.779) | met |
 | sel_narrow_db (own): narrow, 260 over 255 kHz | at least 8 dB | 10.28 | | | | tone_ideal, extracted, same run (the ideal ladder gives 13.8 dB at cycle 100) | met |
-| tone: 260 kHz from reset, 200 cycles, last 20: transistors, the model on the same stimulus, err_db (tone_agree_db, at most 1.5 dB) and phase_err_deg (own, at most 20 deg) | | -0.98 dB, -125.4 deg; model -0.40 dB, -66.7 deg; 0.585 dB, 58.7 deg | -0.78 dB, -135.4 deg; model -0.31 dB, -71.3 deg; 0.473 dB, 64.0 deg | -1.21 dB, -136.0 deg; model -0.53 dB, -73.5 deg; 0.681 dB, 62.5 deg | +2.18 dB, -131.8 deg; model -0.45 dB, -60.6 deg; 2.625 dB, 71.2 deg | tone, extracted, `make tone` (2026-12-24 22:35), outside CI, under the first solver set and with the model of that time (Cs 0.1% above today's); the convergence study shows ff_cold's +2.18 dB to be that set's error; not yet rerun at the converged set | tone_agree_db missed at ff_cold, phase_err_deg missed everywhere, both on the first set's figures (pending; model-accuracy) |
+| tone: 260 kHz from reset, 200 cycles, last 20: transistors, the model on the same stimulus, err_db (tone_agree_db, at most 1.5 dB) and phase_err_deg (own, at most 20 deg) | | -0.82 dB, -127.7 deg; model 194.2 mV, -77.4 deg; 0.564 dB, 50.3 deg | -0.67 dB, -144.8 deg; model 195.4 mV, -81.0 deg; 0.474 dB, 63.8 deg | -1.00 dB, -139.1 deg; model 190.2 mV, -83.2 deg; 0.568 dB, 55.9 deg | -0.91 dB, -133.8 deg; model 194.1 mV, -72.3 deg; 0.647 dB, 61.6 deg | tone, extracted, `make tone` of 2026-12-25 12:10 to 14:33, outside CI, at the converged solver set (the first set's run of 2026-12-24 gave +2.18 dB at ff_cold, that set's error); on the schematic at tt: -0.93 dB, -59.1 deg, model -106.5 deg, 0.754 dB, 47.4 deg (`signoff sim design/tone.toml tone --corner tt --schematic`, 12:20 to 13:55) | tone_agree_db met at all four corners outside CI; phase_err_deg missed everywhere (pending; model-accuracy) |
 | settle_ns, worst of six positions, steps about vcm and to the swing's edges | at most 100 ns | 70.7 | 78.4 | 79.1 | 57.7 | settle, extracted, CI run of 70259eb, narrow range (both ranges in the replay of the earlier bench: within 0.4 ns) | met |
 | ota_gain_db, worst position | at least 70 dB | 76.56 | 77.28 | 71.04 | 79.14 | ota_gain, extracted, CI run of 70259eb (both ranges; the narrow range alone gave 76.564 at tt, sim) | met |
 | pm_deg, worst position, phase and range | at least 60 deg | 66.36 | 67.52 | 68.26 | 65.66 | loop, extracted, CI run of 70259eb | met (65 deg budget met) |
 | cm_pm_deg, worst position, phase and range | at least 45 deg | 91.57 | 92.70 | 92.81 | 91.52 | loop, extracted, CI run of 70259eb | met |
-| idd_ma, clocked | at most 3 mA (tt) | 1.633 | | | | idd, extracted, CI run of 70259eb | met |
+| idd_ma, clocked | at most 3 mA (tt) | 1.633 | | | | idd, extracted, sim of 2026-12-25 13:47 (`signoff sim signoff/bpf260.toml idd --corner tt`, the 80-period bench: 1.6331; the CI run of 70259eb's 120-period bench gave 1.6332) | met |
 | startup_us, ramp with rst low | at most 20 us | 11.23 | 13.42 | 11.91 | 10.93 | startup, extracted, CI run of 70259eb | met |
 | startup_rst_us (own), ramp in reset, then release | at most 20 us | 0 | 0 | 0 | 0 | startup, extracted, CI run of 70259eb | met (settled before the release) |
 | startup_late_us (own), clock held low until 5 us after the release | at most 20 us | 3.32 | 4.85 | 4.35 | 2.06 | startup, extracted, CI run of 70259eb | met |
@@ -74,7 +74,7 @@ on this commit. **Block run**: the ota_ac and overload runs of the OTA and bench
 | model_ideal_db: design's z-domain response against the ideal ladder | at most 0.1 dB | 0.0077 | | | | model_ideal, ideal elements, CI run | met |
 | alias_db (own): gain from n x 4 MHz +-260 kHz | within +-1.5 dB | +0.115 | | | | alias, ideal elements, CI run | met (the interface asks the source for 50 dB there) |
 | integ_gain_db (signoff/integ.toml): OTA gain inside the drawn cell | at least 70 dB | 77.94 | | 74.71 | 79.47 | integ_gain, extracted, `signoff run signoff/integ.toml` of 02:21 on this layout | met; SIGNOFF PASS |
-| psrr_db (stretch), 3 mismatch samples | at least 30 dB | 4.78 worst (4.78 to 23.48) | | | | psrr, extracted, `signoff sim design/psrr.toml psrr --corner tt --samples 3` (17:07), outside CI, under the first solver set, not yet rerun at the converged set; trace of the worst sample in the design notes | missed (stretch; pending) |
+| psrr_db (stretch), 3 mismatch samples | at least 30 dB | 18.37 worst (18.37 / 23.26 / 23.75) | | | | psrr, extracted, `make psrr` (`signoff sim design/psrr.toml psrr --corner tt --samples 3`, 2026-12-25 12:10 to 13:41), outside CI, at the converged solver set (the first set's run of 2026-12-24 gave 23.48 / 21.03 / 4.78: sample 3's 4.78 was that set's error) | missed (stretch; pending) |
 | center_khz, narrow | 257.4 to 262.6 kHz | 260.53 | 260.45 | 260.40 | 260.65 | model, CI run of 040df4e (the sim of 23:49 gave the same) | met (design's unit counts: 259.90; the drawn Cs/Ci is 0.26% high as the model takes it, an open question: design notes, the model's centre) |
 | bw_narrow_khz / bw_wide_khz | at least 5 / 10 kHz | 6.38 / 12.41 | 6.38 / 12.46 | 6.35 / 12.42 | 6.38 / 12.37 | model, CI run of 040df4e | met |
 | ripple_narrow_db / ripple_wide_db | at most 1.5 dB | 0.51 / 0.55 | 0.51 / 0.55 | 0.49 / 0.54 | 0.51 / 0.55 | model, CI run of 040df4e | met |

@@ -27,7 +27,7 @@ schematic or extracted (the drawn integrator in all six positions) for each figu
 | C2 inputs near n x 4 MHz alias into the passband at full gain | bench alias (ideal-element ladder, tones at 3.74, 4.26, 7.74, 8.26 MHz): the gain there, own row alias_db; the interface (the bpf260 cell's pin list and the README's interface table) asks the source for 50 dB of attenuation around n x 4 MHz +-260 kHz; rejection_db unchanged | held: +0.115 dB from 3.74, 4.26, 7.74 and 8.26 MHz, the same as at 260 kHz (alias, ideal elements); requirement written into the interface; the datasheet, not built yet, must carry it (pending) |
 | D1 whole filter converges slowly at cold | 64-period probes of the whole filter with ngspice's rusage, the clock generator's NMOS at L 0.15 and 0.18 (design notes, cold convergence); the tone bench's ff_cold figure within its minutes | fixed at the cause: the kit's nfet_01v8 at its 0.15 um minimum in the clock generator; at L 0.18 ff_cold takes 1.10 s a period and 5.5 iterations a point against 7.75 s and 16.8 (probe, schematic); the clkgen rows hold at all four corners (clkgen, schematic); the tone run at ff_cold gives its figure within its minutes: 3,117 periods in 53 minutes beside six other runs, +2.18 dB (tone, extracted, `make tone` of 09:07; tt 50, ss_hot 50, ss_cold 59 minutes); the tone bench runs outside CI for CI's time (pending) |
 | D2 OTA swing collapses at 1.62 V hot | own row swing_drop_db (ota_ac, every corner); overload's recover_us at ss_cold and ss_hot (`make overload`, outside CI for its time) | open after three recorded attempts: swing_drop_db 3.4 / 5.7 / 9.6 / 2.9 dB at tt / ss_cold / ss_hot / ff_cold against 6 dB (ota_ac, schematic; 27 dB at ss_hot before), the attempts in the row's out_of_reach list; recover_us 0 us at ss_cold and ss_hot on the extracted filter (overload, outside CI; 175.6 us at ss_hot in its first form, schematic); the same cause misses at the ff 125 C 1.62 V crossing (design notes, crossings); all pending. The model carries the compression: the gain against differential output from the block runs (76.6 dB at rest to 73.1 dB at 0.9 V and 35.5 dB at 1.4 V at tt, extracted), in its time run for dr_db |
-| D3 no transistor figure sees mismatch | own row offset_mv, 5 fixed-seed samples at tt (offset, now 440 periods for CI's time); psrr (3 samples, outside CI) and a trace of its worst sample with parts of the filter on a clean supply | offset met: 0.07 to 1.70 mV against 20 mV (offset, 1,200-period version, schematic; the extracted figures in the README); psrr 23.48 / 21.03 / 4.78 dB against the stretch 30 dB (psrr, extracted, 17:07); the trace (design notes, supply rejection) clears the clock generator and finds two paths of about 75 mV each, the integrators' supply and the bias cell's (vcm = vdd/2), cancelling to 6.3 mV; the imbalance that turns them differential is not traced and the tighter-tolerance rerun was not finished (pending, psrr-stretch) |
+| D3 no transistor figure sees mismatch | own row offset_mv, 5 fixed-seed samples at tt (offset, now 440 periods for CI's time); psrr (3 samples, outside CI) and a trace of its worst sample with parts of the filter on a clean supply | offset met: 0.07 to 1.70 mV against 20 mV (offset, 1,200-period version, schematic; the extracted figures in the README); psrr 18.37 / 23.26 / 23.75 dB against the stretch 30 dB at the converged solver set (psrr, extracted, `make psrr` of 2026-12-25 12:10 to 13:41); the first set's run gave 23.48 / 21.03 / 4.78 dB, and its trace of sample 3 (design notes, supply rejection: not the clock generator; two supply paths of about 75 mV each cancelling to 6.3 mV) followed that set's error; the worst sample at the converged set is not traced (pending, psrr-stretch) |
 | D4 main job runs its benches one after another | `make`: a make target per bench, run side by side on the machine's cores, wall time printed | built; its wall time on this design is not measured yet |
 | D5 crossings unrun | `make crossings` (design/crossings.toml: ff 125 C 1.62 V; ss with low res and cap; ff with high res and cap), each block's bench at the three at once | run in full (design notes, crossings, 09:31): clkgen, tgate_ron, ota_gain, loop, idd and startup met at all three; ss_lowrc and ff_highrc met throughout (settle 67.0 / 73.9 ns); at ff_hot_low swing_drop_db 9.2 dB missed and a settle edge step stops 51.5 mV short (no settle figure), the D2 cause (pending, crossings) |
 | D6 stability shown for the narrow range only | loop runs both ranges' loads and prints the worst; settle and ota_gain ran both and found the same worst within 0.4 ns and 0.001 dB at every corner (settle replay, ota_gain CI run), so for CI's time they now run the narrow range only | met: pm_deg 66.4 / 67.5 / 68.3 / 65.7 deg at tt / ss_cold / ss_hot / ff_cold, cm_pm_deg 91.5 deg least (loop, extracted, sign-off run of 02:53); the worst hold phase is I4 |
@@ -35,5 +35,5 @@ schematic or extracted (the drawn integrator in all six positions) for each figu
 | D8 overload moves its own reference | overload: reference held steady within 0.1 dB over the 16 cycles before the burst; inner peaks printed; the reference is the filter's own quarter-amplitude run (the extracted filter rings up unlike the ideal ladder), and the burst is at cycles 250 to 270 of 340, after the ring-up's beat (design notes, overload) | met outside CI: recover_us 0 us at ss_cold and ss_hot, reference steady within 0.041 / 0.019 dB (overload, extracted, 18:47); the earlier forms gave no figure on the extracted filter (reference spread 0.49 dB against the ideal ladder; 0.15 / 0.12 dB with the burst at cycle 100); not in CI for its time (pending, recover_us) |
 | D9 T-networks carry no parasitics | estimated wire loads in the generated tnet (centre, bottom plates, a-to-b, and the plate fringe the drawn array extracts); the design script's table against a-to-b coupling | met: the table in the design notes (notch 278.76 kHz at 0 fF to 279.30 kHz at 2 fF a path; keep a-to-b under about 1 fF). The model's T-network term: every path's effective capacitance from an AC run of the array's netlist with its estimated wire loads at the corner and seed (block runs), or from unit counts with the parasitics as terms (model.ladder.from_units) |
 | D10 reset holds the CM only with the clock running | startup run 3: rst released at 20 us, clock held low until 25 us, own row startup_late_us at every corner; the interface requires the clock during reset | met: startup_late_us 3.31 / 4.85 / 4.34 us at tt / ss_cold / ss_hot (startup, extracted, sign-off run of 02:53); with the clock held the common modes sit near 1.65 V (startup, schematic) |
-| E2 whole-filter solver set not converged at fast process | the convergence study (benches/convergence.py, design/convergence.toml, `make convergence`): 500 periods of the tone from reset at tt, ss_cold, ss_hot, ff_cold and ff 1.98 V 27 C under eight solver sets, each against reltol 1e-4 with trtol 7, with seconds, points and Newton iterations a period; the table in the design notes (whole-filter convergence); tests/test_convergence.py | fixed: every whole-filter deck takes reltol 1e-3 with trtol 2.5, within 0.01 dB and 0.7 deg of the reference at all five corners, at 3.3 times the first set's Newton iterations (the first set was 0.78 dB and 20 deg off at ff 27 C, 1.05 dB at ff_cold; extracted, study runs of 2026-12-25); the CI rows rerun at it (CI run of 70259eb: function_tt_db 0.752 dB, startup and offset rows met); outside CI, psrr and overload are not yet rerun at it (pending) |
-| E6 the model's block runs refused the schematic | `signoff sim signoff/bpf260.toml model --corner tt --schematic --samples 0`, whose block runs the tone bench shares; tests/test_blocks.py (a cell without stray coupling gives zero; a real negative coupling still fails) | fixed: a stray coupling within 0.01 fF of zero counts as zero; on the schematic at tt the model bench ran through (centre 259.85 kHz, notch 279.27 kHz, model with schematic block runs, sim of 2026-12-25 06:54); the tone bench itself was not run with --schematic (a 3,117-period whole-filter run) |
+| E2 whole-filter solver set not converged at fast process | the convergence study (benches/convergence.py, design/convergence.toml, `make convergence`): 500 periods of the tone from reset at tt, ss_cold, ss_hot, ff_cold and ff 1.98 V 27 C under eight solver sets, each against reltol 1e-4 with trtol 7, with seconds, points and Newton iterations a period; the table in the design notes (whole-filter convergence); tests/test_convergence.py | fixed: every whole-filter deck takes reltol 1e-3 with trtol 2.5, within 0.01 dB and 0.7 deg of the reference at all five corners, at 3.3 times the first set's Newton iterations (the first set was 0.78 dB and 20 deg off at ff 27 C, 1.05 dB at ff_cold; extracted, study runs of 2026-12-25); the CI rows rerun at it (CI run of 70259eb: function_tt_db 0.752 dB, startup and offset rows met); outside CI, the tone at four corners (`make tone` of 2026-12-25 12:10 to 14:33: transistors -0.67 to -1.00 dB, tone_agree_db 0.474 to 0.647 dB, met at all four; ff_cold's +2.18 dB under the first set was the solver's) and psrr (`make psrr` of 2026-12-25 12:10 to 13:41) rerun at it; overload is not (pending, recover_us) |
+| E6 the model's block runs refused the schematic | `signoff sim signoff/bpf260.toml model --corner tt --schematic --samples 0`, whose block runs the tone bench shares; tests/test_blocks.py (a cell without stray coupling gives zero; a real negative coupling still fails) | fixed: a stray coupling within 0.01 fF of zero counts as zero; on the schematic at tt the model bench ran through (centre 259.85 kHz, notch 279.27 kHz, model with schematic block runs, sim of 2026-12-25 06:54); and `signoff sim design/tone.toml tone --corner tt --schematic` ran through (2026-12-25 12:20 to 13:55, every block as schematic, 3,117 periods at 1.64 s a period): transistors -0.93 dB and -59.1 deg, the model on schematic block runs -106.5 deg, err_db 0.754 dB (tone_agree_db met on the schematic), phase_err_deg 47.4 deg (missed, as on the extracted filter: model-accuracy) |
