@@ -32,13 +32,13 @@ positions, with the clock generator, bias, bw switches and T-network array as sc
 and estimated wire loads), schematic (every block as schematic), ideal (the ideal-element ladder) or model (the
 z-domain model, `model/ladder.py`, with its parameters from block runs on the extracted integ at the same corner
 and seed: benches/blocks.py). Corners: tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C), ss_hot
-(1.62 V, 125 C), ff_cold (1.98 V, -40 C). Whole-filter figures of the CI run of 70259eb, of the tone and psrr runs of
-2026-12-25 and of the idd sim of 13:47 are at the converged solver set (within 0.01 dB and 0.7 deg of reltol 1e-4
+(1.62 V, 125 C), ff_cold (1.98 V, -40 C). Whole-filter figures of the CI runs of 70259eb and 522b4ba, of the tone and psrr runs of
+2026-12-25 are at the converged solver set (within 0.01 dB and 0.7 deg of reltol 1e-4
 with trtol 7 on the tone at five corners: see Simulation cost); the overload figures were made under the first
 set, which was 0.1 to 0.18 dB and up to 2.3 deg off over 500 periods at tt and the slow corners and 0.78 dB and
 20 deg off at ff 27 C, and say so.
 
-Runs named in the table: **CI run of 70259eb**: `.ci/run` on a clean clone of commit 70259eb (2026-12-25 08:33
+Runs named in the table: **CI run of 522b4ba**: `.ci/run` on a clean clone of commit 522b4ba (2026-12-25 14:34 to 16:00, 8 cores, nothing else on the machine): `signoff run signoff/bpf260.toml` ended SIGNOFF OPEN (spec 27 of 31, every failure on the pending list; faults 3 of 3 caught) and signoff/integ.toml SIGNOFF PASS; every figure it shares with the CI run of 70259eb came out the same (idd_ma 1.6331 mA from the 80-period bench). **CI run of 70259eb**: `.ci/run` on a clean clone of commit 70259eb (2026-12-25 08:33
 to 10:35, 8 cores, with two tone runs beside it: see Simulation cost), the first at the converged solver set:
 `signoff run signoff/bpf260.toml` ended SIGNOFF OPEN (spec 27 of 31, every failure on the pending list; faults 3
 of 3 caught) and signoff/integ.toml SIGNOFF PASS; its block and model figures came out the same as the CI run of
@@ -59,7 +59,7 @@ on this commit. **Block run**: the ota_ac and overload runs of the OTA and bench
 | ota_gain_db, worst position | at least 70 dB | 76.56 | 77.28 | 71.04 | 79.14 | ota_gain, extracted, CI run of 70259eb (both ranges; the narrow range alone gave 76.564 at tt, sim) | met |
 | pm_deg, worst position, phase and range | at least 60 deg | 66.36 | 67.52 | 68.26 | 65.66 | loop, extracted, CI run of 70259eb | met (65 deg budget met) |
 | cm_pm_deg, worst position, phase and range | at least 45 deg | 91.57 | 92.70 | 92.81 | 91.52 | loop, extracted, CI run of 70259eb | met |
-| idd_ma, clocked | at most 3 mA (tt) | 1.633 | | | | idd, extracted, sim of 2026-12-25 13:47 (`signoff sim signoff/bpf260.toml idd --corner tt`, the 80-period bench: 1.6331; the CI run of 70259eb's 120-period bench gave 1.6332) | met |
+| idd_ma, clocked | at most 3 mA (tt) | 1.633 | | | | idd, extracted, CI run of 522b4ba (1.6331, 80 periods; the 120-period bench of the CI run of 70259eb gave 1.6332) | met |
 | startup_us, ramp with rst low | at most 20 us | 11.23 | 13.42 | 11.91 | 10.93 | startup, extracted, CI run of 70259eb | met |
 | startup_rst_us (own), ramp in reset, then release | at most 20 us | 0 | 0 | 0 | 0 | startup, extracted, CI run of 70259eb | met (settled before the release) |
 | startup_late_us (own), clock held low until 5 us after the release | at most 20 us | 3.32 | 4.85 | 4.35 | 2.06 | startup, extracted, CI run of 70259eb | met |
@@ -205,14 +205,13 @@ own block runs) and the faults' reruns (idd at tt; settle and the model at four 
 each in signoff/pending with what it showed: the tone bench (`make tone`, 3,117 periods a corner), overload
 (`make overload`, 2 x 5,271 periods a corner) and psrr (`make psrr`).
 
-The CI run of 70259eb, the first at the converged set, printed a wall time of 121 minutes and 568 CPU-minutes
-(user plus system of every child) on 8 cores, exit 0, with two tone runs of this machine beside it (at normal
-priority for its first 35 minutes, then at nice 19), which its CPU-minutes leave out. Its spec part took 106
-minutes and its faults 15: tone_ideal ran from 08:45 to 10:20, 95 minutes for about 77 CPU-minutes a run,
-sharing the cores with up to 20 other runs (startup's twelve and offset's five among them), while the other
-benches were done by 09:38. So its successor gives the shorter benches' ngspice runs a lower CPU priority (nice
-10: startup, offset, idd, settle, ota_gain, loop), which changes no figure: tone_ideal's runs then take the
-cores they need, and the sign-off should end about 15 to 25 minutes sooner (an estimate from the run's
-timeline: tone_ideal's 77 CPU-minutes from minute 11, then the faults' 15); that commit was not run through the
-whole of CI. The first set's CI (run of 040df4e) took 89 minutes and 528 CPU-minutes. On 2 cores the 568
-CPU-minutes alone would take about 4.7 hours, past CI's limit.
+CI at the converged set: `.ci/run` on a clean clone of 522b4ba (2026-12-25 14:34 to 16:00, 8 cores, nothing
+else on the machine) printed a wall time of 84 minutes for `make test` and 501 CPU-minutes (user plus system of
+every child), exit 0; the whole of `.ci/run` took 85 minutes. Its spec part took 4,547 s and its faults 509 s;
+tone_ideal ran from 14:44 to 15:50 (66 minutes, 3,935 and 3,966 s of ngspice for its two 1,579-period runs: 2.5 s
+a period), the other benches were done by 15:40, and the faults ran after it. The run before it (CI run of
+70259eb, the first at the converged set) took 121 minutes and 568 CPU-minutes with two tone runs beside it and
+with the shorter benches at normal priority, which left tone_ideal 95 minutes; since then the shorter benches'
+ngspice runs take nice 10 (benches/run.py, YIELD: startup, offset, idd, settle, ota_gain, loop), which changes no
+figure, and the idd run is 80 periods. The first set's CI (run of 040df4e) took 89 minutes and 528 CPU-minutes.
+On 2 cores the 501 CPU-minutes alone would take about 4.2 hours, past CI's limit (signoff/pending, sim-cost).
