@@ -21,9 +21,9 @@ drawn integrator's extracted netlist, capacitance, in all six positions; the oth
 junction areas and estimated wire loads), **schematic** (every block as schematic) or **ideal elements** (the
 ideal-element switched ladder with the design's unit counts). Figures of the design script are the z-domain
 response of the design's unit counts with ideal elements. Corners: tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C),
-ss_hot (1.62 V, 125 C), ff_cold (1.98 V, -40 C). Whole-filter transistor figures carry the solver's error: on the
-extracted filter an 800-period tone at tt moves by 0.16 dB and under 1 deg between the whole-filter tolerances
-and reltol 1e-4 (probe runs of 2026-12-24; bpf260 design notes, "Solver error on the extracted filter").
+ss_hot (1.62 V, 125 C), ff_cold (1.98 V, -40 C). Whole-filter transistor figures are at the converged solver set: within 0.01 dB and 0.7 deg of
+reltol 1e-4 with trtol 7 on 500 periods of the tone from reset at five corners (convergence study of 2026-12-25,
+extracted; bpf260 design notes, "Whole-filter convergence").
 
 ## At a glance
 

@@ -23,26 +23,26 @@ drawn integrator's extracted netlist, capacitance, in all six positions; the oth
 junction areas and estimated wire loads), **schematic** (every block as schematic) or **ideal elements** (the
 ideal-element switched ladder with the design's unit counts). Figures of the design script are the z-domain
 response of the design's unit counts with ideal elements. Corners: tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C),
-ss_hot (1.62 V, 125 C), ff_cold (1.98 V, -40 C). Whole-filter transistor figures carry the solver's error: on the
-extracted filter an 800-period tone at tt moves by 0.16 dB and under 1 deg between the whole-filter tolerances
-and reltol 1e-4 (probe runs of 2026-12-24; bpf260 design notes, "Solver error on the extracted filter").
+ss_hot (1.62 V, 125 C), ff_cold (1.98 V, -40 C). Whole-filter transistor figures are at the converged solver set: within 0.01 dB and 0.7 deg of
+reltol 1e-4 with trtol 7 on 500 periods of the tone from reset at five corners (convergence study of 2026-12-25,
+extracted; bpf260 design notes, "Whole-filter convergence").
 
 ## At a glance
 
 | item | value | source |
 |---|---|---|
 | function | sixth-order elliptic bandpass, fully differential, narrow and wide range | |
-| centre | 260.5319 / 260.4496 / 260.4009 / 260.6508 kHz at tt / ss_cold / ss_hot / ff_cold (model, model; bpf260 sign-off run of 2026-12-25 01:04) | model |
-| -3 dB bandwidth, narrow / wide | 6.3758 / 6.3824 / 6.3463 / 6.3804 kHz at tt / ss_cold / ss_hot / ff_cold (model, model; bpf260 sign-off run of 2026-12-25 01:04); 12.4113 / 12.4606 / 12.4181 / 12.3656 kHz at tt / ss_cold / ss_hot / ff_cold (model, model; bpf260 sign-off run of 2026-12-25 01:04) | model |
-| ripple, narrow / wide | 0.5091 / 0.5118 / 0.4949 / 0.5131 dB at tt / ss_cold / ss_hot / ff_cold (model, model; bpf260 sign-off run of 2026-12-25 01:04); 0.5485 / 0.5474 / 0.5367 / 0.5545 dB at tt / ss_cold / ss_hot / ff_cold (model, model; bpf260 sign-off run of 2026-12-25 01:04) | model |
-| rejection from 20 kHz off centre, narrow, with mismatch | 59.934 to 60.026 dB over 10 mismatch samples at tt; 59.943 to 60.036 dB over 10 mismatch samples at ss_cold; 59.676 to 59.798 dB over 10 mismatch samples at ss_hot; 60.015 to 60.1 dB over 10 mismatch samples at ff_cold (model, model; bpf260 sign-off run of 2026-12-25 01:04) | model |
-| upper notch | 279.3547 / 279.2746 / 279.219 / 279.4729 kHz at tt / ss_cold / ss_hot / ff_cold (model, model; bpf260 sign-off run of 2026-12-25 01:04) | model |
+| centre | 260.5319 / 260.4496 / 260.4009 / 260.6508 kHz at tt / ss_cold / ss_hot / ff_cold (model, model; bpf260 sign-off run of 2026-12-25 15:51) | model |
+| -3 dB bandwidth, narrow / wide | 6.3758 / 6.3824 / 6.3463 / 6.3804 kHz at tt / ss_cold / ss_hot / ff_cold (model, model; bpf260 sign-off run of 2026-12-25 15:51); 12.4113 / 12.4606 / 12.4181 / 12.3656 kHz at tt / ss_cold / ss_hot / ff_cold (model, model; bpf260 sign-off run of 2026-12-25 15:51) | model |
+| ripple, narrow / wide | 0.5091 / 0.5118 / 0.4949 / 0.5131 dB at tt / ss_cold / ss_hot / ff_cold (model, model; bpf260 sign-off run of 2026-12-25 15:51); 0.5485 / 0.5474 / 0.5367 / 0.5545 dB at tt / ss_cold / ss_hot / ff_cold (model, model; bpf260 sign-off run of 2026-12-25 15:51) | model |
+| rejection from 20 kHz off centre, narrow, with mismatch | 59.934 to 60.026 dB over 10 mismatch samples at tt; 59.943 to 60.036 dB over 10 mismatch samples at ss_cold; 59.676 to 59.798 dB over 10 mismatch samples at ss_hot; 60.015 to 60.1 dB over 10 mismatch samples at ff_cold (model, model; bpf260 sign-off run of 2026-12-25 15:51) | model |
+| upper notch | 279.3547 / 279.2746 / 279.219 / 279.4729 kHz at tt / ss_cold / ss_hot / ff_cold (model, model; bpf260 sign-off run of 2026-12-25 15:51) | model |
 | passband gain | 0 dB in both ranges | design plan (bpf260: architecture and budgets, section 2) |
 | clock | 4.000 MHz, duty 50% +-2%, required from power-up and during reset | interface |
-| supply | 1.62 to 1.98 V; supply current at 1.8 V and 27 C: 1.6324 mA at tt (idd, extracted; bpf260 sign-off run of 2026-12-25 01:04) | |
+| supply | 1.62 to 1.98 V; supply current at 1.8 V and 27 C: 1.6331 mA at tt (idd, extracted; bpf260 sign-off run of 2026-12-25 15:51) | |
 | temperature | -40 to 125 C | |
 | input | differential, common mode 0.9 V +-0.1 V, up to 0.5 Vrms; 50 dB of source attenuation needed around n x 4 MHz +-260 kHz | interface; row alias_db |
-| output offset, untrimmed | 0.08 to 4.179 mV over 5 mismatch samples at tt (offset, extracted; bpf260 sign-off run of 2026-12-25 01:04) | |
+| output offset, untrimmed | 0.1 to 3.943 mV over 5 mismatch samples at tt (offset, extracted; bpf260 sign-off run of 2026-12-25 15:51) | |
 | area | 0.141 mm2 for the six drawn integrators; about 0.19 mm2 for the whole filter, estimated | drawn layout and estimate (README, The drawn integrator) |
 
 The IP is not signed off while any row below stands open: the rows not met or not measured yet are listed under
@@ -65,7 +65,7 @@ Pins of the top cell bpf260, in its port order: `vdd vss inp inn outp outn clk i
 **Input band limit.** The input is sampled at 4.000 MHz, so a component within 20 kHz of n x 4 MHz +-260 kHz
 (3.74, 4.26, 7.74, 8.26 MHz, ...) lands inside the passband and passes at the passband gain. The filter's own gain
 from those four bands to 260 kHz (row alias_db, within +-1.5 dB of 0 dB: about 0 dB, the same as the in-band
-tone's) is: 0.115 dB at tt (alias, ideal elements; bpf260 sign-off run of 2026-12-25 01:04). The rejection row (50 dB from 20 kHz off centre outward) is a figure of the response
+tone's) is: 0.115 dB at tt (alias, ideal elements; bpf260 sign-off run of 2026-12-25 15:51). The rejection row (50 dB from 20 kHz off centre outward) is a figure of the response
 below 2 MHz; around each n x 4 MHz +-260 kHz the passband comes back. **The source must attenuate the bands within
 20 kHz of n x 4 MHz +-260 kHz by 50 dB or more** (an anti-alias filter ahead of the pins); wideband noise of the
 source folds into the passband in the same way.
@@ -76,28 +76,28 @@ bench, late-clock run, tt, schematic: bpf260 design notes, "Late clock after res
 power-up and all through reset. With the clock running:
 
 - start-up from a supply ramp with rst low, until every output common mode is within 20 mV of its final value
-  (row startup_us, at most 20 us): 11.219 / 13.394 / 11.898 / 10.912 us at tt / ss_cold / ss_hot / ff_cold (startup, extracted; bpf260 sign-off run of 2026-12-25 01:04);
+  (row startup_us, at most 20 us): 11.227 / 13.421 / 11.908 / 10.934 us at tt / ss_cold / ss_hot / ff_cold (startup, extracted; bpf260 sign-off run of 2026-12-25 15:51);
 - the same, ramped in reset and then released, timed from the release (own row startup_rst_us, at most 20 us; 0:
-  settled before the release): 0.0 / 0.0 / 0.0 / 0.0 us at tt / ss_cold / ss_hot / ff_cold (startup, extracted; bpf260 sign-off run of 2026-12-25 01:04);
+  settled before the release): 0.0 / 0.0 / 0.0 / 0.0 us at tt / ss_cold / ss_hot / ff_cold (startup, extracted; bpf260 sign-off run of 2026-12-25 15:51);
 - a late clock, held low until 5 us after the release, timed from its start (own row startup_late_us, at most
-  20 us): 3.309 / 4.846 / 4.339 / 2.088 us at tt / ss_cold / ss_hot / ff_cold (startup, extracted; bpf260 sign-off run of 2026-12-25 01:04);
-- the final output common modes against vdd/2 (own row cm_err_mv, at most 50 mV): 8.47 / 4.67 / 4.9 / 12.38 mV at tt / ss_cold / ss_hot / ff_cold (startup, extracted; bpf260 sign-off run of 2026-12-25 01:04).
+  20 us): 3.317 / 4.851 / 4.345 / 2.062 us at tt / ss_cold / ss_hot / ff_cold (startup, extracted; bpf260 sign-off run of 2026-12-25 15:51);
+- the final output common modes against vdd/2 (own row cm_err_mv, at most 50 mV): 9.95 / 4.36 / 5.53 / 17.28 mV at tt / ss_cold / ss_hot / ff_cold (startup, extracted; bpf260 sign-off run of 2026-12-25 15:51).
 
 **Output timing.** The output is a sampled-data signal: read it once a period at the end of p1 (I6's settling
 phase). Settling to 0.1% of a 0.5 V differential step, worst of the six integrator positions, steps about vcm
-and to the swing's edges (row settle_ns, at most 100 ns of the 125 ns phase): 70.655 / 78.427 / 79.113 / 57.746 ns at tt / ss_cold / ss_hot / ff_cold (settle, extracted; bpf260 sign-off run of 2026-12-25 01:04).
+and to the swing's edges (row settle_ns, at most 100 ns of the 125 ns phase): 70.655 / 78.427 / 79.113 / 57.746 ns at tt / ss_cold / ss_hot / ff_cold (settle, extracted; bpf260 sign-off run of 2026-12-25 15:51).
 
 ## Offset
 
 Offsets are untrimmed. The output differential offset from reset, with no input, narrow range (own row
-offset_mv, at most 20 mV: 2% of the 0.9 V differential swing; fixed-seed mismatch samples at tt, 600 clock periods
-each, no other corner): 0.08 to 4.179 mV over 5 mismatch samples at tt (offset, extracted; bpf260 sign-off run of 2026-12-25 01:04).
+offset_mv, at most 20 mV: 2% of the 0.9 V differential swing; fixed-seed mismatch samples at tt, 440 clock periods
+each, no other corner): 0.1 to 3.943 mV over 5 mismatch samples at tt (offset, extracted; bpf260 sign-off run of 2026-12-25 15:51).
 
 ## Supply current
 
-The whole filter clocked at 1.8 V and 27 C, no input, reset released at 10 us, the mean over 20 to 30 us, the
-last 40 of 120 periods (row idd_ma, at most 3 mA; the specification states it at 1.8 V and 27 C only):
-1.6324 mA at tt (idd, extracted; bpf260 sign-off run of 2026-12-25 01:04). iref's 10 uA comes from its own source and is not in the figure. The plan's budget was 2.6 mA (bpf260: architecture and budgets,
+The whole filter clocked at 1.8 V and 27 C, no input, reset released at 10 us, the mean over 15 to 20 us, the
+last 20 of 80 periods (row idd_ma, at most 3 mA; the specification states it at 1.8 V and 27 C only):
+1.6331 mA at tt (idd, extracted; bpf260 sign-off run of 2026-12-25 15:51). iref's 10 uA comes from its own source and is not in the figure. The plan's budget was 2.6 mA (bpf260: architecture and budgets,
 section 5); each OTA with its CMFB takes 211 uA (ota_ac, tt, schematic, as the OTA cell's header states).
 
 ## Area
@@ -118,11 +118,11 @@ From the drawn integrator and an estimate of the rest (README, The drawn integra
 
 The drawn integrator, drawn by `make layout-png` (layout/png.py) from build/layout/integ.gds, which `make layout`
 builds from layout/integ.tcl. Its own sign-off (signoff/integ.toml: DRC, LVS, extraction) carries row
-integ_gain_db, the OTA's DC gain inside the drawn cell (at least 70 dB): 77.9376 / 74.7147 / 79.4742 dB at tt / ss_hot / ff_cold (integ_gain, extracted; integ sign-off run of 2026-12-25 01:26).
+integ_gain_db, the OTA's DC gain inside the drawn cell (at least 70 dB): 77.9376 / 74.7147 / 79.4742 dB at tt / ss_hot / ff_cold (integ_gain, extracted; integ sign-off run of 2026-12-25 15:59).
 
 ## Dynamic range and noise
 
-Row dr_db (stretch, at least 66 dB, model): 55.48 / 56.42 / 53.4 / 55.72 dB at tt / ss_cold / ss_hot / ff_cold (model, model; bpf260 sign-off run of 2026-12-25 01:04). ngspice has no periodic noise analysis and its
+Row dr_db (stretch, at least 66 dB, model): 55.48 / 56.42 / 53.4 / 55.72 dB at tt / ss_cold / ss_hot / ff_cold (model, model; bpf260 sign-off run of 2026-12-25 15:51). ngspice has no periodic noise analysis and its
 devices are silent in transient, so the noise of this clocked circuit is an **estimate** made by the z-domain
 model: kT/C of every switched path (4 kT C over Ci squared a period, both sides, both phases) and each OTA's noise
 from .noise of the OTA frozen in its settling phase at its position's load, integrated over its closed-loop
@@ -158,7 +158,7 @@ centre outward):
 
 ![response](response.png)
 
-Drawn by `make datasheet` (docs/datasheet.py) from build/signoff/bpf260/spec/model/CORNER[_sample_N]/response.csv; values of 2026-12-25 01:04.
+Drawn by `make datasheet` (docs/datasheet.py) from build/signoff/bpf260/spec/model/CORNER[_sample_N]/response.csv; values of 2026-12-25 15:51.
 
 ## The tone from reset, transistors against the model
 
@@ -168,7 +168,7 @@ phase_err_deg compare (tone bench, extracted, against the model's run of the sam
 
 ![tone](tone.png)
 
-Drawn by `make datasheet` (docs/datasheet.py) from build/signoff/tone.sim.tone/spec/tone/CORNER/tone_model.csv; values of 2026-12-25 01:30.
+Drawn by `make datasheet` (docs/datasheet.py) from build/signoff/tone.sim.tone/spec/tone/CORNER/tone_model.csv; values of 2026-12-25 14:31.
 
 ## Electrical characteristics
 
@@ -180,50 +180,52 @@ state of the row in that run, with its worst figure; a missed row is marked **MI
 
 | row | limit | tt | ss_cold | ss_hot | ff_cold | unit | source | run | state |
 |---|---|---|---|---|---|---|---|---|---|
-| center_khz: Centre frequency, geometric mean of the -3 dB edges, narrow range (model) | 257.4 to 262.6 | 260.5319 | 260.4496 | 260.4009 | 260.6508 | kHz | model | bpf260 sign-off run (signoff/bpf260.toml), bench model, values of 2026-12-25 01:04 | met, worst 260.65 at ff_cold |
-| bw_narrow_khz: -3 dB bandwidth, narrow range (model) | at least 5 | 6.3758 | 6.3824 | 6.3463 | 6.3804 | kHz | model | bpf260 sign-off run (signoff/bpf260.toml), bench model, values of 2026-12-25 01:04 | met, worst 6.3463 at ss_hot |
-| bw_wide_khz: -3 dB bandwidth, wide range (model) | at least 10 | 12.4113 | 12.4606 | 12.4181 | 12.3656 | kHz | model | bpf260 sign-off run (signoff/bpf260.toml), bench model, values of 2026-12-25 01:04 | met, worst 12.366 at ff_cold |
-| ripple_narrow_db: Passband ripple, narrow range (model) | at most 1.5 | 0.5091 | 0.5118 | 0.4949 | 0.5131 | dB | model | bpf260 sign-off run (signoff/bpf260.toml), bench model, values of 2026-12-25 01:04 | met, worst 0.5131 at ff_cold |
-| ripple_wide_db: Passband ripple, wide range (model) | at most 1.5 | 0.5485 | 0.5474 | 0.5367 | 0.5545 | dB | model | bpf260 sign-off run (signoff/bpf260.toml), bench model, values of 2026-12-25 01:04 | met, worst 0.5545 at ff_cold |
-| rejection_db: Rejection from 20 kHz off centre outward, narrow range, with mismatch (model) | at least 50 | 59.934 to 60.026 over 10 mismatch samples | 59.943 to 60.036 over 10 mismatch samples | 59.676 to 59.798 over 10 mismatch samples | 60.015 to 60.1 over 10 mismatch samples | dB | model | bpf260 sign-off run (signoff/bpf260.toml), bench model, values of 2026-12-25 01:04 | met, worst 59.676 at ss_hot sample 5 |
-| settle_ns: OTA with its ladder feedback and load settles to 0.1% of a 0.5 V differential step, worst integrator position (extracted) | at most 100 | 70.655 | 78.427 | 79.113 | 57.746 | ns | extracted (integ; other blocks schematic) | bpf260 sign-off run (signoff/bpf260.toml), bench settle, values of 2026-12-25 01:04 | met, worst 79.113 at ss_hot |
-| ota_gain_db: OTA differential DC gain, worst integrator position (extracted) | at least 70 | 76.564 | 77.276 | 71.038 | 79.137 | dB | extracted (integ; other blocks schematic) | bpf260 sign-off run (signoff/bpf260.toml), bench ota_gain, values of 2026-12-25 01:04 | met, worst 71.038 at ss_hot |
-| idd_ma: Supply current at 1.8 V and 27 C, clocked, from a transient (schematic) | at most 3 | 1.6324 | – | – | – | mA | extracted (integ; other blocks schematic) | bpf260 sign-off run (signoff/bpf260.toml), bench idd, values of 2026-12-25 01:04 | met, worst 1.6324 at tt |
-| dr_db (stretch): Dynamic range: narrow-passband noise (.noise plus kT/C estimate) to the 260 kHz input giving 1% THD (model) | at least 66 | 55.48 | 56.42 | 53.4 | 55.72 | dB | model | bpf260 sign-off run (signoff/bpf260.toml), bench model, values of 2026-12-25 01:04 | **MISSED** (stretch), worst 53.4 at ss_hot |
-| psrr_db (stretch): Supply rejection at 260 kHz, passband gain over supply-to-output gain (schematic) | at least 30 | not run | – | – | – | dB | extracted (integ; other blocks schematic) | psrr run outside CI (design/psrr.toml), bench psrr, no values file | not run |
-| notch_khz: Upper transmission zero near 278.8 kHz within 0.5%, narrow range (model) | 277.406 to 280.194 | 279.3547 | 279.2746 | 279.219 | 279.4729 | kHz | model | bpf260 sign-off run (signoff/bpf260.toml), bench model, values of 2026-12-25 01:04 | met, worst 279.47 at ff_cold |
-| model_ideal_db: Model with ideal OTAs and exact ratios against the ideal-element ngspice ladder, worst passband error, both ranges | at most 0.1 | 0.00765 | – | – | – | dB | ideal elements | bpf260 sign-off run (signoff/bpf260.toml), bench model_ideal, values of 2026-12-25 01:04 | met, worst 0.00765 at tt |
-| tone_agree_db: Whole filter on transistors, 260 kHz tone through 1 kOhm from reset, 200 cycles: last-20-cycle amplitude against the model's run | at most 1.5 | 0.5851 | 0.4727 | 0.6805 | 2.6249 | dB | extracted (integ; other blocks schematic) | tone run outside CI (design/tone.toml), bench tone, values of 2026-12-25 01:30 | **MISSED**, worst 2.6249 at ff_cold |
-| function_tt_db: Whole filter on transistors at typical against the ideal-element switched ladder, one run a range: narrow 260 kHz, wide 260 and 255 kHz, worst amplitude error | at most 1.5 | 0.779 | – | – | – | dB | extracted (integ; other blocks schematic) | bpf260 sign-off run (signoff/bpf260.toml), bench tone_ideal, values of 2026-12-25 01:04 | met, worst 0.779 at tt |
-| pm_deg: Differential loop phase margin of each integrator's OTA with its feedback and load, worst integrator and phase | at least 60 | 66.356 | 67.52 | 68.261 | 65.658 | deg | extracted (integ; other blocks schematic) | bpf260 sign-off run (signoff/bpf260.toml), bench loop, values of 2026-12-25 01:04 | met, worst 65.658 at ff_cold |
-| cm_pm_deg: Common-mode feedback loop phase margin, worst integrator and phase | at least 45 | 91.566 | 92.7 | 92.807 | 91.517 | deg | extracted (integ; other blocks schematic) | bpf260 sign-off run (signoff/bpf260.toml), bench loop, values of 2026-12-25 01:04 | met, worst 91.517 at ff_cold |
-| startup_us: From a supply ramp with reset released, every OTA output common mode within 20 mV of its final value | at most 20 | 11.219 | 13.394 | 11.898 | 10.912 | us | extracted (integ; other blocks schematic) | bpf260 sign-off run (signoff/bpf260.toml), bench startup, values of 2026-12-25 01:04 | met, worst 13.394 at ss_cold |
-| sel_narrow_db: Narrow range on transistors: 255 kHz at least 8 dB under 260 kHz, so a dead or reversed range switch fails (whole filter, extracted integ) | at least 8 | 10.251 | – | – | – | dB | extracted (integ; other blocks schematic) | bpf260 sign-off run (signoff/bpf260.toml), bench tone_ideal, values of 2026-12-25 01:04 | met, worst 10.251 at tt |
-| phase_err_deg: Whole filter on transistors against the model's run: 260 kHz phase, last 20 cycles, about 0.5 kHz of centre (design review R5) | at most 20 | 58.701 | 64.026 | 62.509 | 71.208 | deg | extracted (integ; other blocks schematic) | tone run outside CI (design/tone.toml), bench tone, values of 2026-12-25 01:30 | **MISSED**, worst 71.208 at ff_cold |
-| max_pole_radius: Largest pole radius of the z-domain model at the corner: under 1, a stable ladder (design review R5) | at most 1 | 0.998633 | 0.998638 | 0.998579 | 0.998649 | (none) | model | bpf260 sign-off run (signoff/bpf260.toml), bench model, values of 2026-12-25 01:04 | met, worst 0.99865 at ff_cold |
-| alias_db: Gain from n x 4 MHz +-260 kHz (n = 1, 2) to 260 kHz, the furthest from the in-band gain: the figure the interface quotes when it asks the source for 50 dB there (ideal-element ladder) | -1.5 to 1.5 | 0.115 | – | – | – | dB | ideal elements | bpf260 sign-off run (signoff/bpf260.toml), bench alias, values of 2026-12-25 01:04 | met, worst 0.115 at tt |
-| gap_ns: Non-overlap between the phase families at the switch gates, smallest (design review R7; tightest at ff_cold) (schematic) | at least 2 | 3.2555 | 3.1844 | 4.0388 | 2.7166 | ns | schematic | bpf260 sign-off run (signoff/bpf260.toml), bench clkgen, values of 2026-12-25 01:04 | met, worst 2.7166 at ff_cold |
-| gap_max_ns: Non-overlap between the phase families at the switch gates, largest (design review R7; widest at ss) (schematic) | at most 5 | 3.256 | 3.1855 | 4.0391 | 2.7178 | ns | schematic | bpf260 sign-off run (signoff/bpf260.toml), bench clkgen, values of 2026-12-25 01:04 | met, worst 4.0391 at ss_hot |
-| order_ns: Early phase off before its late phase, PMOS complements included: bottom-plate sampling (design review R7) (schematic) | at least 1 | 2.0268 | 1.9583 | 2.5275 | 1.692 | ns | schematic | bpf260 sign-off run (signoff/bpf260.toml), bench clkgen, values of 2026-12-25 01:04 | met, worst 1.692 at ff_cold |
-| width_ns: Shortest on-time of any phase line from a 48% or 52% duty clock (design review R7) (schematic) | at least 110 | 114.449 | 114.437 | 113.12 | 115.341 | ns | schematic | bpf260 sign-off run (signoff/bpf260.toml), bench clkgen, values of 2026-12-25 01:04 | met, worst 113.12 at ss_hot |
-| ron_max_ohm: Default switch on-resistance over vcm +-0.45 V: 2 Ron Cs at most 2.5 ns on 0.8 pF (design review R8) (schematic) | at most 1500 | 378.8635 | 1247.098 | 613.0181 | 226.8104 | Ohm | schematic | bpf260 sign-off run (signoff/bpf260.toml), bench tgate_ron, values of 2026-12-25 01:04 | met, worst 1247.1 at ss_cold |
-| startup_rst_us: Second start-up check: supply ramp in reset, then released; every output common mode within 20 mV of its final value (whole filter, extracted integ) | at most 20 | 0.0 | 0.0 | 0.0 | 0.0 | us | extracted (integ; other blocks schematic) | bpf260 sign-off run (signoff/bpf260.toml), bench startup, values of 2026-12-25 01:04 | met, worst 0 at tt |
-| startup_late_us: Late clock: supply ramp in reset, rst released at 20 us with clk held low until 25 us; from the clock's start until every output common mode is within 20 mV of its final value (the interface requires the clock during reset; design review D10) (whole filter, extracted integ) | at most 20 | 3.309 | 4.846 | 4.339 | 2.088 | us | extracted (integ; other blocks schematic) | bpf260 sign-off run (signoff/bpf260.toml), bench startup, values of 2026-12-25 01:04 | met, worst 4.846 at ss_cold |
-| cm_err_mv: After a supply ramp with reset low, after a release, and after a late clock, every final output common mode within 50 mV of vdd/2: a common-mode latch sits hundreds of mV away (whole filter, extracted integ) | at most 50 | 8.47 | 4.67 | 4.9 | 12.38 | mV | extracted (integ; other blocks schematic) | bpf260 sign-off run (signoff/bpf260.toml), bench startup, values of 2026-12-25 01:04 | met, worst 12.38 at ff_cold |
+| center_khz: Centre frequency, geometric mean of the -3 dB edges, narrow range (model) | 257.4 to 262.6 | 260.5319 | 260.4496 | 260.4009 | 260.6508 | kHz | model | bpf260 sign-off run (signoff/bpf260.toml), bench model, values of 2026-12-25 15:51 | met, worst 260.65 at ff_cold |
+| bw_narrow_khz: -3 dB bandwidth, narrow range (model) | at least 5 | 6.3758 | 6.3824 | 6.3463 | 6.3804 | kHz | model | bpf260 sign-off run (signoff/bpf260.toml), bench model, values of 2026-12-25 15:51 | met, worst 6.3463 at ss_hot |
+| bw_wide_khz: -3 dB bandwidth, wide range (model) | at least 10 | 12.4113 | 12.4606 | 12.4181 | 12.3656 | kHz | model | bpf260 sign-off run (signoff/bpf260.toml), bench model, values of 2026-12-25 15:51 | met, worst 12.366 at ff_cold |
+| ripple_narrow_db: Passband ripple, narrow range (model) | at most 1.5 | 0.5091 | 0.5118 | 0.4949 | 0.5131 | dB | model | bpf260 sign-off run (signoff/bpf260.toml), bench model, values of 2026-12-25 15:51 | met, worst 0.5131 at ff_cold |
+| ripple_wide_db: Passband ripple, wide range (model) | at most 1.5 | 0.5485 | 0.5474 | 0.5367 | 0.5545 | dB | model | bpf260 sign-off run (signoff/bpf260.toml), bench model, values of 2026-12-25 15:51 | met, worst 0.5545 at ff_cold |
+| rejection_db: Rejection from 20 kHz off centre outward, narrow range, with mismatch (model) | at least 50 | 59.934 to 60.026 over 10 mismatch samples | 59.943 to 60.036 over 10 mismatch samples | 59.676 to 59.798 over 10 mismatch samples | 60.015 to 60.1 over 10 mismatch samples | dB | model | bpf260 sign-off run (signoff/bpf260.toml), bench model, values of 2026-12-25 15:51 | met, worst 59.676 at ss_hot sample 5 |
+| settle_ns: OTA with its ladder feedback and load settles to 0.1% of a 0.5 V differential step, worst integrator position (extracted) | at most 100 | 70.655 | 78.427 | 79.113 | 57.746 | ns | extracted (integ; other blocks schematic) | bpf260 sign-off run (signoff/bpf260.toml), bench settle, values of 2026-12-25 15:51 | met, worst 79.113 at ss_hot |
+| ota_gain_db: OTA differential DC gain, worst integrator position (extracted) | at least 70 | 76.564 | 77.276 | 71.038 | 79.137 | dB | extracted (integ; other blocks schematic) | bpf260 sign-off run (signoff/bpf260.toml), bench ota_gain, values of 2026-12-25 15:51 | met, worst 71.038 at ss_hot |
+| idd_ma: Supply current at 1.8 V and 27 C, clocked, from a transient (schematic) | at most 3 | 1.6331 | – | – | – | mA | extracted (integ; other blocks schematic) | bpf260 sign-off run (signoff/bpf260.toml), bench idd, values of 2026-12-25 15:51 | met, worst 1.6331 at tt |
+| dr_db (stretch): Dynamic range: narrow-passband noise (.noise plus kT/C estimate) to the 260 kHz input giving 1% THD (model) | at least 66 | 55.48 | 56.42 | 53.4 | 55.72 | dB | model | bpf260 sign-off run (signoff/bpf260.toml), bench model, values of 2026-12-25 15:51 | **MISSED** (stretch), worst 53.4 at ss_hot |
+| psrr_db (stretch): Supply rejection at 260 kHz, passband gain over supply-to-output gain (schematic) | at least 30 | 18.37 to 23.75 over 3 mismatch samples | – | – | – | dB | extracted (integ; other blocks schematic) | psrr run outside CI (design/psrr.toml), bench psrr, values of 2026-12-25 13:35 | **MISSED** (stretch), worst 18.37 at tt sample 1 |
+| notch_khz: Upper transmission zero near 278.8 kHz within 0.5%, narrow range (model) | 277.406 to 280.194 | 279.3547 | 279.2746 | 279.219 | 279.4729 | kHz | model | bpf260 sign-off run (signoff/bpf260.toml), bench model, values of 2026-12-25 15:51 | met, worst 279.47 at ff_cold |
+| model_ideal_db: Model with ideal OTAs and exact ratios against the ideal-element ngspice ladder, worst passband error, both ranges | at most 0.1 | 0.00765 | – | – | – | dB | ideal elements | bpf260 sign-off run (signoff/bpf260.toml), bench model_ideal, values of 2026-12-25 15:51 | met, worst 0.00765 at tt |
+| tone_agree_db: Whole filter on transistors, 260 kHz tone through 1 kOhm from reset, 200 cycles: last-20-cycle amplitude against the model's run | at most 1.5 | 0.5637 | 0.4735 | 0.5682 | 0.6474 | dB | extracted (integ; other blocks schematic) | tone run outside CI (design/tone.toml), bench tone, values of 2026-12-25 14:31 | met, worst 0.6474 at ff_cold |
+| function_tt_db: Whole filter on transistors at typical against the ideal-element switched ladder, one run a range: narrow 260 kHz, wide 260 and 255 kHz, worst amplitude error | at most 1.5 | 0.7522 | – | – | – | dB | extracted (integ; other blocks schematic) | bpf260 sign-off run (signoff/bpf260.toml), bench tone_ideal, values of 2026-12-25 15:51 | met, worst 0.7522 at tt |
+| pm_deg: Differential loop phase margin of each integrator's OTA with its feedback and load, worst integrator and phase | at least 60 | 66.356 | 67.52 | 68.261 | 65.658 | deg | extracted (integ; other blocks schematic) | bpf260 sign-off run (signoff/bpf260.toml), bench loop, values of 2026-12-25 15:51 | met, worst 65.658 at ff_cold |
+| cm_pm_deg: Common-mode feedback loop phase margin, worst integrator and phase | at least 45 | 91.566 | 92.7 | 92.807 | 91.517 | deg | extracted (integ; other blocks schematic) | bpf260 sign-off run (signoff/bpf260.toml), bench loop, values of 2026-12-25 15:51 | met, worst 91.517 at ff_cold |
+| startup_us: From a supply ramp with reset released, every OTA output common mode within 20 mV of its final value | at most 20 | 11.227 | 13.421 | 11.908 | 10.934 | us | extracted (integ; other blocks schematic) | bpf260 sign-off run (signoff/bpf260.toml), bench startup, values of 2026-12-25 15:51 | met, worst 13.421 at ss_cold |
+| sel_narrow_db: Narrow range on transistors: 255 kHz at least 8 dB under 260 kHz, so a dead or reversed range switch fails (whole filter, extracted integ) | at least 8 | 10.278 | – | – | – | dB | extracted (integ; other blocks schematic) | bpf260 sign-off run (signoff/bpf260.toml), bench tone_ideal, values of 2026-12-25 15:51 | met, worst 10.278 at tt |
+| phase_err_deg: Whole filter on transistors against the model's run: 260 kHz phase, last 20 cycles, about 0.5 kHz of centre (design review R5) | at most 20 | 50.264 | 63.759 | 55.934 | 61.552 | deg | extracted (integ; other blocks schematic) | tone run outside CI (design/tone.toml), bench tone, values of 2026-12-25 14:31 | **MISSED**, worst 63.759 at ss_cold |
+| max_pole_radius: Largest pole radius of the z-domain model at the corner: under 1, a stable ladder (design review R5) | at most 1 | 0.998633 | 0.998638 | 0.998579 | 0.998649 | (none) | model | bpf260 sign-off run (signoff/bpf260.toml), bench model, values of 2026-12-25 15:51 | met, worst 0.99865 at ff_cold |
+| alias_db: Gain from n x 4 MHz +-260 kHz (n = 1, 2) to 260 kHz, the furthest from the in-band gain: the figure the interface quotes when it asks the source for 50 dB there (ideal-element ladder) | -1.5 to 1.5 | 0.115 | – | – | – | dB | ideal elements | bpf260 sign-off run (signoff/bpf260.toml), bench alias, values of 2026-12-25 15:51 | met, worst 0.115 at tt |
+| gap_ns: Non-overlap between the phase families at the switch gates, smallest (design review R7; tightest at ff_cold) (schematic) | at least 2 | 3.2555 | 3.1844 | 4.0388 | 2.7166 | ns | schematic | bpf260 sign-off run (signoff/bpf260.toml), bench clkgen, values of 2026-12-25 15:51 | met, worst 2.7166 at ff_cold |
+| gap_max_ns: Non-overlap between the phase families at the switch gates, largest (design review R7; widest at ss) (schematic) | at most 5 | 3.256 | 3.1855 | 4.0391 | 2.7178 | ns | schematic | bpf260 sign-off run (signoff/bpf260.toml), bench clkgen, values of 2026-12-25 15:51 | met, worst 4.0391 at ss_hot |
+| order_ns: Early phase off before its late phase, PMOS complements included: bottom-plate sampling (design review R7) (schematic) | at least 1 | 2.0268 | 1.9583 | 2.5275 | 1.692 | ns | schematic | bpf260 sign-off run (signoff/bpf260.toml), bench clkgen, values of 2026-12-25 15:51 | met, worst 1.692 at ff_cold |
+| width_ns: Shortest on-time of any phase line from a 48% or 52% duty clock (design review R7) (schematic) | at least 110 | 114.449 | 114.437 | 113.12 | 115.341 | ns | schematic | bpf260 sign-off run (signoff/bpf260.toml), bench clkgen, values of 2026-12-25 15:51 | met, worst 113.12 at ss_hot |
+| ron_max_ohm: Default switch on-resistance over vcm +-0.45 V: 2 Ron Cs at most 2.5 ns on 0.8 pF (design review R8) (schematic) | at most 1500 | 378.8635 | 1247.098 | 613.0181 | 226.8104 | Ohm | schematic | bpf260 sign-off run (signoff/bpf260.toml), bench tgate_ron, values of 2026-12-25 15:51 | met, worst 1247.1 at ss_cold |
+| startup_rst_us: Second start-up check: supply ramp in reset, then released; every output common mode within 20 mV of its final value (whole filter, extracted integ) | at most 20 | 0.0 | 0.0 | 0.0 | 0.0 | us | extracted (integ; other blocks schematic) | bpf260 sign-off run (signoff/bpf260.toml), bench startup, values of 2026-12-25 15:51 | met, worst 0 at tt |
+| startup_late_us: Late clock: supply ramp in reset, rst released at 20 us with clk held low until 25 us; from the clock's start until every output common mode is within 20 mV of its final value (the interface requires the clock during reset; design review D10) (whole filter, extracted integ) | at most 20 | 3.317 | 4.851 | 4.345 | 2.062 | us | extracted (integ; other blocks schematic) | bpf260 sign-off run (signoff/bpf260.toml), bench startup, values of 2026-12-25 15:51 | met, worst 4.851 at ss_cold |
+| cm_err_mv: After a supply ramp with reset low, after a release, and after a late clock, every final output common mode within 50 mV of vdd/2: a common-mode latch sits hundreds of mV away (whole filter, extracted integ) | at most 50 | 9.95 | 4.36 | 5.53 | 17.28 | mV | extracted (integ; other blocks schematic) | bpf260 sign-off run (signoff/bpf260.toml), bench startup, values of 2026-12-25 15:51 | met, worst 17.28 at ff_cold |
 | recover_us: 0.5 Vrms at 260 kHz with a 2x burst from cycle 250 to 270 of 340, after the ring-up: from the burst's end until the amplitude against the same filter's quarter-amplitude run of the same stimulus (4-cycle windows) is back for good within 0.5 dB of its mean over the 20 cycles before the burst, which must be steady within 0.1 dB; 150 us is 3 envelope time constants (3 x 49 us) (whole filter, extracted integ) | at most 150 | – | not run | not run | – | us | extracted (integ; other blocks schematic) | overload run outside CI (design/overload.toml), bench overload, no values file | not run |
-| offset_mv: Untrimmed output differential offset from reset, no input, narrow range: \|DC\| of the sampled output over the last 400 of 600 periods, fitted with a ring at 250/260/270 kHz; 20 mV, the figure the datasheet quotes: 2% of the 0.9 V differential swing (0.45 V a side), so the offset takes little of the room the pilot tone needs at the tone detector's input (whole filter, extracted integ) | at most 20 | 0.08 to 4.179 over 5 mismatch samples | – | – | – | mV | extracted (integ; other blocks schematic) | bpf260 sign-off run (signoff/bpf260.toml), bench offset, values of 2026-12-25 01:04 | met, worst 4.179 at tt sample 4 |
-| swing_drop_db: OTA differential DC gain at outputs vcm +-0.45 V a side against the gain at vcm, inputs at vcm, SC-integrator network (design review D2) (schematic) | at most 6 | 3.4345 | 5.7155 | 9.5979 | 2.8451 | dB | schematic | bpf260 sign-off run (signoff/bpf260.toml), bench ota_ac, values of 2026-12-25 01:04 | **MISSED**, worst 9.5979 at ss_hot |
-| integ_gain_db: OTA differential DC gain inside the integrator, with its capacitors and switches (extracted) | at least 70 | 77.9376 | – | 74.7147 | 79.4742 | dB | extracted (integ) | integ sign-off run (signoff/integ.toml), bench integ_gain, values of 2026-12-25 01:26 | met, worst 74.715 at ss_hot |
+| offset_mv: Untrimmed output differential offset from reset, no input, narrow range: \|DC\| of the sampled output over the last 300 of 440 periods, fitted with a ring at 246.7/260/273.3 kHz; 20 mV, the figure the datasheet quotes: 2% of the 0.9 V differential swing (0.45 V a side), so the offset takes little of the room the pilot tone needs at the tone detector's input (whole filter, extracted integ) | at most 20 | 0.1 to 3.943 over 5 mismatch samples | – | – | – | mV | extracted (integ; other blocks schematic) | bpf260 sign-off run (signoff/bpf260.toml), bench offset, values of 2026-12-25 15:51 | met, worst 3.943 at tt sample 4 |
+| swing_drop_db: OTA differential DC gain at outputs vcm +-0.45 V a side against the gain at vcm, inputs at vcm, SC-integrator network (design review D2) (schematic) | at most 6 | 3.4345 | 5.7155 | 9.5979 | 2.8451 | dB | schematic | bpf260 sign-off run (signoff/bpf260.toml), bench ota_ac, values of 2026-12-25 15:51 | **MISSED**, worst 9.5979 at ss_hot |
+| integ_gain_db: OTA differential DC gain inside the integrator, with its capacitors and switches (extracted) | at least 70 | 77.9376 | – | 74.7147 | 79.4742 | dB | extracted (integ) | integ sign-off run (signoff/integ.toml), bench integ_gain, values of 2026-12-25 15:59 | met, worst 74.715 at ss_hot |
 
 ## Runs
 
 | run | command | benches | values file | date of the values file |
 |---|---|---|---|---|
-| bpf260 sign-off run | `signoff run signoff/bpf260.toml` | alias, clkgen, idd, loop, model, model_ideal, offset, ota_ac, ota_gain, settle, startup, tgate_ron, tone_ideal | build/signoff/bpf260/spec/values.csv | 2026-12-25 01:04 |
-| integ sign-off run | `signoff run signoff/integ.toml` | integ_gain | build/signoff/integ/spec/values.csv | 2026-12-25 01:26 |
+| bpf260 sign-off run | `signoff run signoff/bpf260.toml` | alias, clkgen, idd, loop, model, model_ideal, offset, ota_ac, ota_gain, settle, startup, tgate_ron, tone_ideal | build/signoff/bpf260/spec/values.csv | 2026-12-25 15:51 |
+| integ sign-off run | `signoff run signoff/integ.toml` | integ_gain | build/signoff/integ/spec/values.csv | 2026-12-25 15:59 |
+| convergence_fast run outside CI | `signoff sim design/convergence.toml convergence_fast` | convergence_fast | build/signoff/bpf260.sim.convergence_fast/spec/values.csv | not run |
+| convergence run outside CI | `make convergence`: `signoff sim design/convergence.toml convergence_fast --corner ff_27,ff_cold --out build/convergence/fast` | convergence | build/signoff/bpf260.sim.convergence/spec/values.csv | not run |
 | overload run outside CI | `make overload`: `signoff sim design/overload.toml overload --corner ss_cold,ss_hot` | overload | build/signoff/bpf260.sim.overload/spec/values.csv | not run |
-| psrr run outside CI | `make psrr`: `signoff sim design/psrr.toml psrr --corner tt --samples 3` | psrr | build/signoff/bpf260.sim.psrr/spec/values.csv | not run |
-| tone run outside CI | `make tone`: `signoff sim design/tone.toml tone --corner tt,ss_cold,ss_hot,ff_cold` | tone | build/signoff/tone.sim.tone/spec/values.csv | 2026-12-25 01:30 |
+| psrr run outside CI | `make psrr`: `signoff sim design/psrr.toml psrr --corner tt --samples 3` | psrr | build/signoff/psrr.sim.psrr/spec/values.csv | 2026-12-25 13:35 |
+| tone run outside CI | `make tone`: `signoff sim design/tone.toml tone --corner tt,ss_cold,ss_hot,ff_cold` | tone | build/signoff/tone.sim.tone/spec/values.csv | 2026-12-25 14:31 |
 
 ## Open rows
 
@@ -231,10 +233,9 @@ The rows not met, not measured or not run here, each with its open item in the s
 names it:
 
 - **dr_db**: missed (stretch), worst 53.4 at ss_hot.
-- **psrr_db**: not run.
-- **tone_agree_db**: missed, worst 2.6249 at ff_cold. Open item: the tone bench (transistors and the z-domain model on the same 200 cycles from reset) runs outside CI for its time (sim-cost): design/tone.toml, make tone, 3,117 periods a corner. err_db 0.585 / 0.473 / 0.681 / 2.625 dB at tt / ss_cold / ss_hot / ff_cold against 1.5 dB (transistors -0.98 / -0.78 / -1.21 / +2.18 dB, the model -0.40 / -0.31 / -0.53 / -0.45 dB on the same stimulus: missed at ff_cold) (tone, extracted, `make tone` of 2026-12-24 22:35, with the model of that time: Cs taken with the cross term, 0.1% above the model now). ff_cold's +2.18 dB on transistors is unexplained (noted since the first tone runs)
-- **phase_err_deg**: missed, worst 71.208 at ff_cold. Open item: own row (design review R5), the tone bench's as above, outside CI: 58.7 / 64.0 / 62.5 / 71.2 deg at tt / ss_cold / ss_hot / ff_cold against 20 deg (the same run: transistors -125.4 / -135.4 / -136.0 / -131.8 deg, the model -66.7 / -71.3 / -73.5 / -60.6 deg). Most of the gap is the model's Cs/Ci (model-accuracy: 27 deg for each 0.1%)
-- **recover_us**: not run. Open item: met outside CI, and so open in the sign-off run: 0 us at ss_cold and at ss_hot against 150 us (reference steady within 0.041 / 0.019 dB; after the burst the error moves at most 0.465 / 0.222 dB from it, inside the 0.5 dB band; overload, extracted, `signoff sim design/overload.toml overload --corner ss_cold,ss_hot`, 2026-12-24 15:45 to 18:47). The bench runs outside CI for its time: two runs of 5,271 periods a corner, three hours at ss_cold beside other runs (sim-cost)
+- **psrr_db**: missed (stretch), worst 18.37 at tt sample 1.
+- **phase_err_deg**: missed, worst 63.759 at ss_cold. Open item: own row (design review R5), the tone bench's as above, outside CI, at the converged solver set: 50.3 / 63.8 / 55.9 / 61.6 deg at tt / ss_cold / ss_hot / ff_cold against 20 deg (transistors -127.7 / -144.8 / -139.1 / -133.8 deg, the model -77.4 / -81.0 / -83.2 / -72.3 deg; tone, extracted, `make tone` of 2026-12-25 12:10 to 14:33). Most of the gap is the model's Cs/Ci (model-accuracy: about 27 deg for each 0.001 of ratio, 0.25%; design review E1)
+- **recover_us**: not run. Open item: met outside CI under the first solver set, not rerun at the converged set (four runs of 5,271 periods, about three hours each at 2.1 to 2.6 s a period, did not fit beside the tone runs and CI), and so open in the sign-off run: 0 us at ss_cold and at ss_hot against 150 us (reference steady within 0.041 / 0.019 dB; after the burst the error moves at most 0.465 / 0.222 dB from it, inside the 0.5 dB band; overload, extracted, `signoff sim design/overload.toml overload --corner ss_cold,ss_hot`, 2026-12-24 15:45 to 18:47). The bench runs outside CI for its time: two runs of 5,271 periods a corner, three hours at ss_cold beside other runs (sim-cost)
 - **swing_drop_db**: missed, worst 9.5979 at ss_hot. Open item: OTA gain at outputs vcm +-0.45 V falls 9.6 dB under its gain at vcm at ss_hot against 6 dB (3.4 / 5.7 / 2.9 dB at tt / ss_cold / ff_cold; ota_ac, schematic): at 1.62 V and 125 C each output stack has 0.36 V for two devices; three recorded attempts in the row's out_of_reach list (best 7.06 dB, at the cost of the 65 deg margin budget); the remedy left is a two-stage OTA
 
 ## Later work: an 8 MHz clock for a 520 kHz pilot
