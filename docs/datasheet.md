@@ -235,7 +235,7 @@ names it:
 - **dr_db**: missed (stretch), worst 53.4 at ss_hot.
 - **psrr_db**: missed (stretch), worst 18.37 at tt sample 1.
 - **phase_err_deg**: missed, worst 63.759 at ss_cold. Open item: own row (design review R5), the tone bench's as above, outside CI, at the converged solver set: 50.3 / 63.8 / 55.9 / 61.6 deg at tt / ss_cold / ss_hot / ff_cold against 20 deg (transistors -127.7 / -144.8 / -139.1 / -133.8 deg, the model -77.4 / -81.0 / -83.2 / -72.3 deg; tone, extracted, `make tone` of 2026-12-25 12:10 to 14:33). Most of the gap is the model's Cs/Ci (model-accuracy: about 27 deg for each 0.001 of ratio, 0.25%; design review E1)
-- **recover_us**: not run. Open item: met outside CI under the first solver set, not rerun at the converged set (four runs of 5,271 periods, about three hours each at 2.1 to 2.6 s a period, did not fit beside the tone runs and CI), and so open in the sign-off run: 0 us at ss_cold and at ss_hot against 150 us (reference steady within 0.041 / 0.019 dB; after the burst the error moves at most 0.465 / 0.222 dB from it, inside the 0.5 dB band; overload, extracted, `signoff sim design/overload.toml overload --corner ss_cold,ss_hot`, 2026-12-24 15:45 to 18:47). The bench runs outside CI for its time: two runs of 5,271 periods a corner, three hours at ss_cold beside other runs (sim-cost)
+- **recover_us**: not run. Open item: met outside CI under the first solver set, not rerun at the converged set (four runs of 5,271 periods, about three to four hours each at 2.1 to 2.7 s a period, did not fit beside the tone runs and CI), and so open in the sign-off run: 0 us at ss_cold and at ss_hot against 150 us (reference steady within 0.041 / 0.019 dB; after the burst the error moves at most 0.465 / 0.222 dB from it, inside the 0.5 dB band; overload, extracted, `signoff sim design/overload.toml overload --corner ss_cold,ss_hot`, 2026-12-24 15:45 to 18:47). The bench runs outside CI for its time: two runs of 5,271 periods a corner, three hours at ss_cold beside other runs (sim-cost)
 - **swing_drop_db**: missed, worst 9.5979 at ss_hot. Open item: OTA gain at outputs vcm +-0.45 V falls 9.6 dB under its gain at vcm at ss_hot against 6 dB (3.4 / 5.7 / 2.9 dB at tt / ss_cold / ff_cold; ota_ac, schematic): at 1.62 V and 125 C each output stack has 0.36 V for two devices; three recorded attempts in the row's out_of_reach list (best 7.06 dB, at the cost of the 65 deg margin budget); the remedy left is a two-stage OTA
 
 ## Later work: an 8 MHz clock for a 520 kHz pilot
