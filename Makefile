@@ -84,6 +84,7 @@ tone: design layout
 convergence: design layout
 	signoff sim design/convergence.toml convergence_fast --corner ff_27,ff_cold --out build/convergence/fast
 	signoff sim design/convergence.toml convergence --corner tt,ss_cold,ss_hot --out build/convergence/rest
+	signoff sim design/convergence.toml transfer_convergence --corner tt,ss_cold,ss_hot,ff_cold --out build/convergence/transfer
 
 # The overload runs (own row recover_us) at ss_cold and ss_hot, outside CI (design/overload.toml says why)
 overload: design layout

@@ -10,7 +10,8 @@ returns.
     position_gain(detail=False) -> {k: {"gain": V/V, "residual": fraction, "settle_ns": ns}}
     swing_curve(k=6) -> (v_out_diff array V, gain array V/V)
     ota_noise(detail=False) -> {k: V^2}
-    all_blocks(k_swing=6) -> the four results from one set of runs (every deck once, JOBS at once)
+    all_blocks(k_swing=6) -> the four results from one set of runs (every deck once, JOBS at once), the
+        capacitances with the clocked coefficients of every path (benches/transfer.py) under "clocked"
 
 capacitances: two decks side by side.
   tnet deck: the tnet cell with the bwsel cell on its legs (bw a static pin, so the range is set as in the filter),
@@ -84,6 +85,7 @@ from netlist import instance, mim, position_loads, subckt_ports
 import positions
 import loop
 import settle
+import transfer
 from model import measure
 
 JOBS = 2                  # ngspice runs at once, one thread each
@@ -349,10 +351,9 @@ def _differential(log, what, k):
 def integ_caps(log, hold_log):
     """({k: Ci}, {k: Cs}, {k: Cd}) from the integ decks' logs, differential (see _differential). Cs is the dump
     deck's figure, which holds the cell's stray coupling Cd from Cs's source to the summing node (the hold deck's
-    figure, under CROSS_MAX of it). Which of Cs and Cs - Cd the clocked cell transfers is open: Cd's charge goes
-    in while the integrator holds and comes out at the dump, which argues for Cs - Cd (0.40352 of Ci at tt), yet
-    the clocked integrators' own steps (residual deck: 0.4044 to 0.4062) lie nearer Cs (0.40645); the model takes
-    Cs, and the bench prints Cd (design notes, the model's centre; signoff/pending, model-accuracy)."""
+    figure, under CROSS_MAX of it). The model takes neither: Cd's charge goes in while the integrator holds and
+    comes out at the dump, and what the clocked cell transfers comes from its clocked run (benches/transfer.py:
+    0.4045 to 0.4052 of Ci at tt, against 0.40645 here); the bench prints these beside it."""
     ci, cs, cd = {}, {}, {}
     for k in positions.POSITIONS:
         ci[k] = _differential(log, "ci", k)
@@ -721,21 +722,34 @@ def position_gain(detail=False):
     return _position_gain(glog, _read_residual(data, vdd), detail)
 
 
-def all_blocks(k_swing=6):
+def all_blocks(k_swing=6, full=True):
     """The four functions' results from one set of runs, the longest first, JOBS at once:
-    (capacitances(), position_gain(detail=True), swing_curve(k_swing), ota_noise(detail=True))."""
+    (capacitances() with "clocked": {"narrow": fit, "wide": fit} of benches/transfer.py (g' of every path, its
+    destination's offset, leak and fit rms), position_gain(detail=True), swing_curve(k_swing),
+    ota_noise(detail=True)). full False: what the narrow range's small-signal ladder needs and no more (the
+    narrow clocked run, the AC decks, gains and residuals; swing and noise None), for a mismatch sample's run."""
     includes, text = _sources()
     vdd, design = _vdd(), _design()
+    clocked = transfer.decks(includes, text)[:None if full else 1]
     rdeck, data = _residual_files(includes, text, vdd)
     tdeck, plan = tnet_deck(includes, text, design, vdd)
-    files = _noise_files()
-    sdeck, xs = swing_deck(includes, text, vdd, design, k_swing)
-    decks = [rdeck, _write("blocks_noise.sp", noise_deck(includes, text, vdd, design, files)),
-             _write("blocks_swing.sp", sdeck), _write("blocks_gain.sp", gain_deck(includes, text, vdd, design)),
-             _write("blocks_tnet.sp", tdeck), _write("blocks_integ_caps.sp", integ_cap_deck(includes, text, vdd)),
-             _write("blocks_integ_hold.sp", integ_cap_deck(includes, text, vdd, hold=True))]
-    _, _, slog, glog, tlog, ilog, hlog = _run(decks)
+    decks = [*(d for d, _ in clocked), rdeck]
+    if full:
+        files = _noise_files()
+        sdeck, xs = swing_deck(includes, text, vdd, design, k_swing)
+        decks += [_write("blocks_noise.sp", noise_deck(includes, text, vdd, design, files)),
+                  _write("blocks_swing.sp", sdeck)]
+    decks += [_write("blocks_gain.sp", gain_deck(includes, text, vdd, design)), _write("blocks_tnet.sp", tdeck),
+              _write("blocks_integ_caps.sp", integ_cap_deck(includes, text, vdd)),
+              _write("blocks_integ_hold.sp", integ_cap_deck(includes, text, vdd, hold=True))]
+    logs = _run(decks)
+    glog, tlog, ilog, hlog = logs[-4:]
     ci, cs, cd = integ_caps(ilog, hlog)
-    caps = {"path": tnet_caps(tlog, plan, design), "ci": ci, "cs": cs, "cd": cd}
-    noise = {k: noise_record(decks[1].parent / f) for k, f in files.items()}
-    return caps, _position_gain(glog, _read_residual(data, vdd), True), swing_result(slog, xs, k_swing), noise
+    caps = {"path": tnet_caps(tlog, plan, design), "ci": ci, "cs": cs, "cd": cd,
+            "clocked": {rng: transfer.read(d, design["paths"]) for rng, (_, d) in zip(("narrow", "wide"), clocked)}}
+    gains = _position_gain(glog, _read_residual(data, vdd), True)
+    if not full:
+        return caps, gains, None, None
+    slog = logs[len(clocked) + 2]
+    noise = {k: noise_record(run.folder() / f) for k, f in files.items()}
+    return caps, gains, swing_result(slog, xs, k_swing), noise

@@ -281,6 +281,25 @@ def from_capacitances(topology, caps, wide=False, nonideal=None):
     return Ladder(paths, ci, nonideal or NonIdeal())
 
 
+def from_coefficients(topology, g, ci=None, nonideal=None):
+    """The ladder from measured coefficients: g = {name: g} for every path of the topology, each the charge that
+    the path leaves on its destination's Ci per volt of its source, over Ci, with its sign (the clocked block
+    run, benches/transfer.py, finite gain taken out). A coefficient whose sign is not the topology's is an
+    error (a crossed wire, not a small coefficient). ci: {k: F}, for Cp and the noise."""
+    rows = _rows(topology)
+    names = {r["name"] for r in rows}
+    if not isinstance(g, dict) or set(g) != names:
+        raise ValueError(f"g: expected exactly the topology's paths, got {sorted(g) if isinstance(g, dict) else g!r}")
+    paths = []
+    for r in rows:
+        x = _number(r["name"], g[r["name"]])
+        if x == 0 or (x > 0) != (r["sign"] > 0):
+            raise ValueError(f"{r['name']}: coefficient {x:+.6f} against the topology's sign {r['sign']:+d}")
+        src = "in" if r["src"] == "in" else _position(r["src"])
+        paths.append(Branch(r["name"], _position(r["dest"]), src, r["kind"], x, bool(r["doubled"])))
+    return Ladder(paths, ci, nonideal or NonIdeal())
+
+
 def from_units(data, wide=False, centre_f=0.0, ab_f=0.0, fringe_f=0.0, bottom_f=0.0, nonideal=None):
     """The ladder from the unit table (design/units.json) with the T-networks' parasitics (F): centre_f on every
     centre, ab_f from a to b of every path, fringe_f beside every unit (Ci and Cs too), bottom_f under every

@@ -240,3 +240,21 @@ def test_compression_curve_is_not_extrapolated(data):
     lad = zm.from_units(data, False, nonideal=zm.NonIdeal(compression={k: curve for k in zm.POSITIONS}))
     with pytest.raises(ValueError, match="outside its compression curve"):
         zm.run(lad, 0.5 * np.sin(2 * np.pi * 260e3 * np.arange(2000) * zm.T))
+
+
+# ---- the ladder from clocked coefficients --------------------------------------------------------------------
+def test_coefficients_give_the_unit_ladder_and_check_signs(data):
+    """Coefficients equal to the unit ladder's g give its response; a sign against the topology, a missing or an
+    extra path raise."""
+    g = {p.name: p.g for p in zm.paths_from_units(data, False)}
+    f = np.linspace(250e3, 270e3, 51)
+    a = zm.response(zm.from_coefficients(data, g), f)
+    assert np.allclose(a, zm.response(zm.from_units(data, False), f), rtol=1e-12, atol=1e-15)
+    with pytest.raises(ValueError, match="cs3"):
+        zm.from_coefficients(data, {**g, "cs3": -g["cs3"]})
+    with pytest.raises(ValueError, match="exactly"):
+        zm.from_coefficients(data, {k: v for k, v in g.items() if k != "term1z"})
+    with pytest.raises(ValueError, match="exactly"):
+        zm.from_coefficients(data, {**g, "c99": 0.1})
+    with pytest.raises(ValueError):
+        zm.from_coefficients(data, {**g, "input": float("nan")})

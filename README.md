@@ -31,7 +31,8 @@ Each figure names its run and says extracted (the drawn integrator's extracted n
 positions, with the clock generator, bias, bw switches and T-network array as schematics with junction areas
 and estimated wire loads), schematic (every block as schematic), ideal (the ideal-element ladder) or model (the
 z-domain model, `model/ladder.py`, with its parameters from block runs on the extracted integ at the same corner
-and seed: benches/blocks.py). Corners: tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C), ss_hot
+and seed: benches/blocks.py; every path's coefficient and each integrator's loss a period from a clocked run of
+the filter with the ladder cut open, benches/transfer.py). Corners: tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C), ss_hot
 (1.62 V, 125 C), ff_cold (1.98 V, -40 C). Whole-filter figures of the CI runs of 70259eb and 522b4ba, of the tone and psrr runs of
 2026-12-25 are at the converged solver set (within 0.01 dB and 0.7 deg of reltol 1e-4
 with trtol 7 on the tone at five corners: see Simulation cost); the overload figures were made under the first
@@ -48,13 +49,15 @@ to 2026-12-25 01:27, 8 cores): `signoff run signoff/bpf260.toml` ended SIGNOFF O
 the pending list; faults 3 of 3 caught) and signoff/integ.toml SIGNOFF PASS; its transistor figures came out the
 same as the CI run of 421bc88's, whose circuit they share. **CI run**: `.ci/run` on a clean clone of commit 421bc88 (2026-12-24 17:50 to 19:05, 8 cores, with the overload run at ss_cold beside it for its first hour), whose circuit and benches are this commit's: `signoff run signoff/bpf260.toml` ended SIGNOFF OPEN with every row that failed on the pending list and both faults caught, and its figures are quoted from its table; every figure it shares with the CI run of 09:23 came out the same but settle's, whose bench changed (design notes, a planted fault lost to the settle bench's steadiness check). **Replay**: the settle records of a sign-off run of the same circuit (02:53) measured again
 by this commit's settle bench (the 1 ns end guard). **sim**: `signoff sim signoff/bpf260.toml BENCH --corner C`
-on this commit. **Block run**: the ota_ac and overload runs of the OTA and bench work (schematic, this OTA).
+on this commit. **Model sims with clocked coefficients**: `signoff sim signoff/bpf260.toml model --corner C
+--samples 0` at each corner (2026-12-25 18:26 to 18:42) and with `--samples 2` at tt (18:47), on the tree that
+became the commit which brought benches/transfer.py. **Block run**: the ota_ac and overload runs of the OTA and bench work (schematic, this OTA).
 
 | row | limit | tt | ss_cold | ss_hot | ff_cold | bench, source, run | state |
 |---|---|---|---|---|---|---|---|
 | function_tt_db: transistors against the ideal ladder, worst of narrow 260, wide 260, wide 255 kHz (100 cycles from reset) | at most 1.5 dB | 0.752 | | | | tone_ideal, extracted, CI run of 70259eb (narrow 260 kHz -0.752 dB and -22.7 deg, wide 260 kHz -0.398 dB, wide 255 kHz -0.170 dB; the first set gave 0.779) | met |
 | sel_narrow_db (own): narrow, 260 over 255 kHz | at least 8 dB | 10.28 | | | | tone_ideal, extracted, same run (the ideal ladder gives 13.8 dB at cycle 100) | met |
-| tone: 260 kHz from reset, 200 cycles, last 20: transistors, the model on the same stimulus, err_db (tone_agree_db, at most 1.5 dB) and phase_err_deg (own, at most 20 deg) | | -0.82 dB, -127.7 deg; model 194.2 mV, -77.4 deg; 0.564 dB, 50.3 deg | -0.67 dB, -144.8 deg; model 195.4 mV, -81.0 deg; 0.474 dB, 63.8 deg | -1.00 dB, -139.1 deg; model 190.2 mV, -83.2 deg; 0.568 dB, 55.9 deg | -0.91 dB, -133.8 deg; model 194.1 mV, -72.3 deg; 0.647 dB, 61.6 deg | tone, extracted, `make tone` of 2026-12-25 12:10 to 14:33, outside CI, at the converged solver set (the first set's run of 2026-12-24 gave +2.18 dB at ff_cold, that set's error); on the schematic at tt: -0.93 dB, -59.1 deg, model -106.5 deg, 0.754 dB, 47.4 deg (`signoff sim design/tone.toml tone --corner tt --schematic`, 12:20 to 13:55) | tone_agree_db met at all four corners outside CI; phase_err_deg missed everywhere (pending; model-accuracy) |
+| tone: 260 kHz from reset, 200 cycles, last 20: transistors, the model on the same stimulus, err_db (tone_agree_db, at most 1.5 dB) and phase_err_deg (own, at most 20 deg) | | -0.82 dB, -127.7 deg; model 194.2 mV, -77.4 deg; 0.564 dB, 50.3 deg | -0.67 dB, -144.8 deg; model 195.4 mV, -81.0 deg; 0.474 dB, 63.8 deg | -1.00 dB, -139.1 deg; model 190.2 mV, -83.2 deg; 0.568 dB, 55.9 deg | -0.91 dB, -133.8 deg; model 194.1 mV, -72.3 deg; 0.647 dB, 61.6 deg | tone, extracted, `make tone` of 2026-12-25 12:10 to 14:33, outside CI, at the converged solver set (the first set's run of 2026-12-24 gave +2.18 dB at ff_cold, that set's error); on the schematic at tt: -0.93 dB, -59.1 deg, model -106.5 deg, 0.754 dB, 47.4 deg (`signoff sim design/tone.toml tone --corner tt --schematic`, 12:20 to 13:55), both with the AC coefficients. The model with clocked coefficients (model bench, sims of 2026-12-25 18:26 to 18:42, the same stimulus) gives 189.33 / 185.57 / 180.38 / 190.40 mV and -120.97 / -144.10 / -137.74 / -125.22 deg, 0.34 / 0.02 / 0.10 / 0.48 dB and 6.7 / 0.7 / 1.4 / 8.6 deg from these transistor runs; on the schematic at tt -50.85 deg, 8.3 deg from its transistors. The tone bench has not been run again with it. | tone_agree_db met at all four corners outside CI; phase_err_deg missed in the bench's own runs, which predate the clocked model (pending) |
 | settle_ns, worst of six positions, steps about vcm and to the swing's edges | at most 100 ns | 70.7 | 78.4 | 79.1 | 57.7 | settle, extracted, CI run of 70259eb, narrow range (both ranges in the replay of the earlier bench: within 0.4 ns) | met |
 | ota_gain_db, worst position | at least 70 dB | 76.56 | 77.28 | 71.04 | 79.14 | ota_gain, extracted, CI run of 70259eb (both ranges; the narrow range alone gave 76.564 at tt, sim) | met |
 | pm_deg, worst position, phase and range | at least 60 deg | 66.36 | 67.52 | 68.26 | 65.66 | loop, extracted, CI run of 70259eb | met (65 deg budget met) |
@@ -75,17 +78,18 @@ on this commit. **Block run**: the ota_ac and overload runs of the OTA and bench
 | alias_db (own): gain from n x 4 MHz +-260 kHz | within +-1.5 dB | +0.115 | | | | alias, ideal elements, CI run | met (the interface asks the source for 50 dB there) |
 | integ_gain_db (signoff/integ.toml): OTA gain inside the drawn cell | at least 70 dB | 77.94 | | 74.71 | 79.47 | integ_gain, extracted, `signoff run signoff/integ.toml` of 02:21 on this layout | met; SIGNOFF PASS |
 | psrr_db (stretch), 3 mismatch samples | at least 30 dB | 18.37 worst (18.37 / 23.26 / 23.75) | | | | psrr, extracted, `make psrr` (`signoff sim design/psrr.toml psrr --corner tt --samples 3`, 2026-12-25 12:10 to 13:41), outside CI, at the converged solver set (the first set's run of 2026-12-24 gave 23.48 / 21.03 / 4.78: sample 3's 4.78 was that set's error) | missed (stretch; pending) |
-| center_khz, narrow | 257.4 to 262.6 kHz | 260.53 | 260.45 | 260.40 | 260.65 | model, CI run of 040df4e (the sim of 23:49 gave the same) | met (design's unit counts: 259.90; the drawn Cs/Ci is 0.26% high as the model takes it, an open question: design notes, the model's centre) |
-| bw_narrow_khz / bw_wide_khz | at least 5 / 10 kHz | 6.38 / 12.41 | 6.38 / 12.46 | 6.35 / 12.42 | 6.38 / 12.37 | model, CI run of 040df4e | met |
-| ripple_narrow_db / ripple_wide_db | at most 1.5 dB | 0.51 / 0.55 | 0.51 / 0.55 | 0.49 / 0.54 | 0.51 / 0.55 | model, CI run of 040df4e | met |
-| rejection_db, narrow, 20 kHz off centre outward | at least 50 dB | 59.93 to 60.03 | 59.94 to 60.04 | 59.68 to 59.80 | 60.02 to 60.10 | model, CI run of 040df4e, 10 mismatch samples a corner | met |
-| notch_khz, upper zero | 277.406 to 280.194 kHz | 279.35 | 279.27 | 279.22 | 279.47 | model, CI run of 040df4e | met (0.72 kHz from the window's edge at ff_cold; with Cs less its stray coupling it would be 277.31 at tt: pending model-accuracy) |
-| max_pole_radius (own) | under 1 | 0.99863 | 0.99864 | 0.99858 | 0.99865 | model, CI run of 040df4e | met |
-| dr_db (stretch), 1% THD input to the narrow passband's noise | at least 66 dB | 55.48 | 56.42 | 53.40 | 55.72 | model, CI run of 040df4e; noise 1.61 mV rms at tt (OTAs 1.27, kT/C 1.00); at tt taken at the gain curve's end, under 1% THD there and past the input range: no bound of the 1% point | missed (stretch; pending dr-stretch) |
+| center_khz, narrow | 257.4 to 262.6 kHz | 259.56 | 258.99 | 259.14 | 259.45 | model with clocked coefficients, sims of 2026-12-25 18:26 to 18:42 (the AC coefficients of the CI run of 040df4e gave 260.53 / 260.45 / 260.40 / 260.65) | met (design's unit counts: 259.90; design notes, the model's coefficients from the clocked cell) |
+| bw_narrow_khz / bw_wide_khz | at least 5 / 10 kHz | 6.33 / 12.37 | 6.33 / 12.40 | 6.29 / 12.36 | 6.33 / 12.30 | model with clocked coefficients, same sims | met |
+| ripple_narrow_db / ripple_wide_db | at most 1.5 dB | 0.57 / 0.57 | 0.50 / 0.52 | 0.51 / 0.53 | 0.52 / 0.54 | model with clocked coefficients, same sims | met |
+| rejection_db, narrow, 20 kHz off centre outward | at least 50 dB | 59.72 nominal; 59.71 in 2 samples | 59.79 nominal | 59.48 nominal | 59.81 nominal | model with clocked coefficients, same sims (the row's 10 samples a corner run in CI; with the AC coefficients the CI run of 040df4e gave 59.68 to 60.10 over them) | met in the runs named |
+| notch_khz, upper zero | 277.406 to 280.194 kHz | 278.35 | 277.76 | 277.91 | 278.22 | model with clocked coefficients, same sims (AC coefficients, CI run of 040df4e: 279.35 / 279.27 / 279.22 / 279.47) | met, 0.35 kHz over the floor at ss_cold and 0.94 kHz at tt |
+| max_pole_radius (own) | under 1 | 0.99858 | 0.99859 | 0.99851 | 0.99859 | model with clocked coefficients, same sims | met |
+| dr_db (stretch), 1% THD input to the narrow passband's noise | at least 66 dB | 55.36 | 56.24 | 53.29 | 56.07 | model with clocked coefficients, same sims; noise 1.57 mV rms at tt (OTAs 1.23, kT/C 0.98); at tt taken at the gain curve's end, under 1% THD there and past the input range: no bound of the 1% point | missed (stretch; pending dr-stretch) |
 
 Planted faults: model_unit_slip (one unit too many on zx13's ground leg in the array's netlist) against
-notch_khz, in CI: the model, which takes every path's capacitance from an ngspice run of the netlist, puts the
-notch at 285.24 to 285.38 kHz at the four corners (CI run of 040df4e); bias_master_ratio (the master bias diode with one finger in four) against idd_ma, in CI;
+notch_khz, in CI: the model, which takes every path's coefficient from an ngspice run of the netlist, puts the
+notch at 284.28 kHz at tt with the clocked coefficients (model bench on a copy with the patch applied, sim of
+2026-12-25 18:51; 285.24 to 285.38 kHz at the four corners with the AC ones, CI run of 040df4e); bias_master_ratio (the master bias diode with one finger in four) against idd_ma, in CI;
 layout_cut_net (one via of the drawn integrator left out) against LVS in signoff/integ.toml, in CI; bias_copy
 (position 6's bias copy at half current) against settle_ns, in CI: with the fault I6 settles in 115.92 / 117.65 /
 115.58 / 108.87 ns at tt / ss_cold / ss_hot / ff_cold against 100 ns, the other five positions within 0.3 ns of
@@ -170,7 +174,9 @@ run's values files: `make datasheet BUILD=<a clone's build folder>`). Magic is n
 - `model/`: the z-domain ladder (`ladder.py`: the charge balance of each phase, with finite gain, settling
   residual, capacitances, T-network parasitics, compression, kT/C and OTA noise, each a term that is ideal when
   not given; the design script and every bench use it) and the measurement functions (`measure.py`).
-  `benches/blocks.py` runs the block simulations that feed it; `benches/zdomain.py` is the model bench.
+  `benches/blocks.py` runs the block simulations that feed it, among them `benches/transfer.py`, the clocked run
+  of the filter with the ladder cut open that gives every path's coefficient; `benches/zdomain.py` is the model
+  bench.
   `benches/run.py` merges the extracted netlist's parallel fingers (exact at nominal; tests/test_merge.py).
 - `signoff/`: `bpf260.limits.toml` (the specification's rows, locked), `bpf260.toml` (cells, the drawn integ,
   benches, the project's own rows, the planted faults), `integ.toml` (the drawn integrator's own sign-off) and
@@ -201,7 +207,8 @@ order of the specification's rows, so tone_ideal, the longest job (two whole-fil
 some 11 minutes in, after the model bench's 44 runs and the block benches. CI keeps tone_ideal, startup (three
 runs at four corners, now 140 to 200 periods each, 25 us past their last event), offset (five samples of 440
 periods), idd (80 periods), the block benches at four corners, the model bench (11 runs a corner, each with its
-own block runs) and the faults' reruns (idd at tt; settle and the model at four corners). Left out for time,
+own block runs and its clocked run of 29 periods a range; a mismatch sample's run, which only rejection_db reads,
+makes the narrow range alone) and the faults' reruns (idd at tt; settle and the model at four corners). Left out for time,
 each in signoff/pending with what it showed: the tone bench (`make tone`, 3,117 periods a corner), overload
 (`make overload`, 2 x 5,271 periods a corner) and psrr (`make psrr`).
 

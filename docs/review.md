@@ -2,7 +2,7 @@
 
 One row for each finding of the design review of the plan (R1 to R14), for each case of the second review of
 the plan and the specification (C1, C2), for each finding of the review of the first whole circuit (D1 to D10)
-and, so far, for E2 and E6 of the review of the drawn integrator and the model: the test, bench or run that
+and, so far, for E1, E2 and E6 of the review of the drawn integrator and the model: the test, bench or run that
 shows it, and its state now. "Met" names the run; "open" rows stand in
 signoff/pending with their reason. Figures of the R and C rows are schematic unless marked; the D rows say
 schematic or extracted (the drawn integrator in all six positions) for each figure.
@@ -35,5 +35,6 @@ schematic or extracted (the drawn integrator in all six positions) for each figu
 | D8 overload moves its own reference | overload: reference held steady within 0.1 dB over the 16 cycles before the burst; inner peaks printed; the reference is the filter's own quarter-amplitude run (the extracted filter rings up unlike the ideal ladder), and the burst is at cycles 250 to 270 of 340, after the ring-up's beat (design notes, overload) | met outside CI: recover_us 0 us at ss_cold and ss_hot, reference steady within 0.041 / 0.019 dB (overload, extracted, 18:47); the earlier forms gave no figure on the extracted filter (reference spread 0.49 dB against the ideal ladder; 0.15 / 0.12 dB with the burst at cycle 100); not in CI for its time (pending, recover_us) |
 | D9 T-networks carry no parasitics | estimated wire loads in the generated tnet (centre, bottom plates, a-to-b, and the plate fringe the drawn array extracts); the design script's table against a-to-b coupling | met: the table in the design notes (notch 278.76 kHz at 0 fF to 279.30 kHz at 2 fF a path; keep a-to-b under about 1 fF). The model's T-network term: every path's effective capacitance from an AC run of the array's netlist with its estimated wire loads at the corner and seed (block runs), or from unit counts with the parasitics as terms (model.ladder.from_units) |
 | D10 reset holds the CM only with the clock running | startup run 3: rst released at 20 us, clock held low until 25 us, own row startup_late_us at every corner; the interface requires the clock during reset | met: startup_late_us 3.31 / 4.85 / 4.34 us at tt / ss_cold / ss_hot (startup, extracted, sign-off run of 02:53); with the clock held the common modes sit near 1.65 V (startup, schematic) |
+| E1 the model's Cs/Ci counts charge that the clocked integrator gives back | benches/transfer.py: one transient of the whole filter with the ladder cut open, every path's source a bench source stepping in plus-minus pairs (Hadamard rows), under the real clock generator, bias and range select at the corner and seed, both ranges; a least-squares fit a position gives each path's charge a period over Ci, the loss a period and the offset; the model (from_coefficients, model_terms) takes them; tests/test_transfer.py (known coefficients back in either order, each kind's sample instant, an unknown path, garbled or short records, a growing charge fail), tests/test_model.py (coefficients give the unit ladder, a sign against the topology fails); its solver study benches/transfer_convergence.py | fixed in the model: the resonators' Cs/Ci 0.4045 to 0.4052 at tt against the AC deck's 0.40645 (0.3 to 0.5% under it), the model's run of the tone's stimulus 6.7 / 0.7 / 1.4 / 8.6 deg and 0.34 / 0.02 / 0.10 / 0.48 dB from the transistor runs of `make tone` (12:10) at tt / ss_cold / ss_hot / ff_cold, against 50 to 64 deg before; on the schematic at tt 8.3 deg against 47.4 (model bench, sims of 2026-12-25 18:26 to 18:42, extracted; 18:31 schematic); the clocked run within 2.5e-5 of reltol 1e-4 (transfer_convergence, tt, 18:29). Every model row at the four corners moved (README: centre 258.99 to 259.56 kHz, notch 277.76 to 278.35 kHz, 0.35 kHz over its floor at ss_cold). Open: phase_err_deg is the tone bench's, which has not been run again with this model (pending) |
 | E2 whole-filter solver set not converged at fast process | the convergence study (benches/convergence.py, design/convergence.toml, `make convergence`): 500 periods of the tone from reset at tt, ss_cold, ss_hot, ff_cold and ff 1.98 V 27 C under eight solver sets, each against reltol 1e-4 with trtol 7, with seconds, points and Newton iterations a period; the table in the design notes (whole-filter convergence); tests/test_convergence.py | fixed: every whole-filter deck takes reltol 1e-3 with trtol 2.5, within 0.01 dB and 0.7 deg of the reference at all five corners, at 3.3 times the first set's Newton iterations (the first set was 0.78 dB and 20 deg off at ff 27 C, 1.05 dB at ff_cold; extracted, study runs of 2026-12-25); the CI rows rerun at it (CI run of 70259eb: function_tt_db 0.752 dB, startup and offset rows met); outside CI, the tone at four corners (`make tone` of 2026-12-25 12:10 to 14:33: transistors -0.67 to -1.00 dB, tone_agree_db 0.474 to 0.647 dB, met at all four; ff_cold's +2.18 dB under the first set was the solver's) and psrr (`make psrr` of 2026-12-25 12:10 to 13:41) rerun at it; overload is not (pending, recover_us) |
 | E6 the model's block runs refused the schematic | `signoff sim signoff/bpf260.toml model --corner tt --schematic --samples 0`, whose block runs the tone bench shares; tests/test_blocks.py (a cell without stray coupling gives zero; a real negative coupling still fails) | fixed: a stray coupling within 0.01 fF of zero counts as zero; on the schematic at tt the model bench ran through (centre 259.85 kHz, notch 279.27 kHz, model with schematic block runs, sim of 2026-12-25 06:54); and `signoff sim design/tone.toml tone --corner tt --schematic` ran through (2026-12-25 12:20 to 13:55, every block as schematic, 3,117 periods at 1.64 s a period): transistors -0.93 dB and -59.1 deg, the model on schematic block runs -106.5 deg, err_db 0.754 dB (tone_agree_db met on the schematic), phase_err_deg 47.4 deg (missed, as on the extracted filter: model-accuracy) |
