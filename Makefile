@@ -7,6 +7,7 @@
 #   make gmid     the gm/ID tables (design/gmid/*.csv) from ngspice sweeps at tt
 #   make crossings  each block's shortest bench at three crossings outside the four corners (not in CI)
 #   make tone     the tone runs at the four corners (not in CI: design/tone.toml)
+#   make ringdown the transistors' poles against the model's at the four corners (not in CI: design/ringdown.toml)
 #   make convergence  the whole-filter solver study at the four corners and ff 27 C (not in CI: design/convergence.toml)
 #   make overload the overload runs at ss_cold and ss_hot (not in CI: design/overload.toml)
 #   make psrr     the stretch row psrr_db, 3 mismatch samples at tt (not in CI: design/psrr.toml)
@@ -24,7 +25,12 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 # the whole-filter and block benches run at tt by the main job, in this order
 TT_BENCHES := model model_ideal alias clkgen tgate_ron ota_ac settle ota_gain loop idd startup offset tone_ideal
 
-.PHONY: all main design design-build crossings tone convergence overload psrr gmid test venv clean layout layout-png datasheet
+# numpy's linear algebra on one thread: the sign-off runs its benches side by side on every core, and a bench's
+# fits (model/poles.py) on many threads each would crowd them out
+export OPENBLAS_NUM_THREADS := 1
+export OMP_NUM_THREADS := 1
+
+.PHONY: all main design design-build crossings tone ringdown convergence overload psrr gmid test venv clean layout layout-png datasheet
 
 MAGIC     := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 PYTHON_EXE ?= python3
@@ -78,6 +84,10 @@ cross-%:
 # The tone runs at the four corners, outside CI (design/tone.toml says why)
 tone: design layout
 	signoff sim design/tone.toml tone --corner tt,ss_cold,ss_hot,ff_cold
+
+# The ring-down runs (own rows ring_pole_radius, ring_pole_err), outside CI for its time (design/ringdown.toml)
+ringdown: design layout
+	signoff sim design/ringdown.toml ringdown --corner tt,ss_cold,ss_hot,ff_cold
 
 # The whole-filter solver study (design review E2), outside CI: the ladder of solver sets at the fast corners, then
 # the chosen set and the reference at the other three (design/convergence.toml)

@@ -59,15 +59,17 @@ RESET = 10                # periods of reset: the output common modes settle in 
                           # slower drift of vcm moves no differential figure (the fit has an offset term)
 LEAD = 2                  # periods after the release before the sources move
 MEASURED = 16             # periods of the fit: 8 pairs a source (a Hadamard row of order 8: 7 sources), at most 8
-                          # unknowns an integrator; the deck is run 88 times in CI (44 model runs, two ranges)
+                          # unknowns an integrator; CI runs the deck 48 times (the model bench's four nominal runs
+                          # in both ranges, its 40 mismatch samples' runs in the narrow one)
 AMP = 0.2                 # V, differential, each source (+-0.1 V a side): the tone's peaks in the filter are
                           # 0.2 to 0.3 V
 EDGE = 20e-9              # a source's ramp: an OTA output's step takes tens of ns
 STEP_DELAY = 10e-9        # a source steps this long after the clock edge that starts its phase: the phase before
                           # has ended (its switches open some ns after the edge), so no path that samples the
                           # source in that phase takes part of the step
-FIT_RMS = 2e-3            # the fit's rms residual, at most this fraction of AMP (0.4 mV; the solver set's
-                          # error a period is some 10 uV)
+FIT_RMS = 2e-3            # the fit's rms residual, at most this fraction of AMP (0.4 mV); the fits leave 0.4 to
+                          # 4.6 uV at the four corners (model bench sims of 2026-12-25), and a source stepped
+                          # while a path still sampled it left 41 uV
 SOURCES = ("1", "2", "3", "4", "5", "6", "in")
 OUT = {k: (f"o{k}p", f"o{k}n") for k in range(1, 6)}
 OUT[6] = ("outp", "outn")

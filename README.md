@@ -58,6 +58,7 @@ became the commit which brought benches/transfer.py. **Block run**: the ota_ac a
 | function_tt_db: transistors against the ideal ladder, worst of narrow 260, wide 260, wide 255 kHz (100 cycles from reset) | at most 1.5 dB | 0.752 | | | | tone_ideal, extracted, CI run of 70259eb (narrow 260 kHz -0.752 dB and -22.7 deg, wide 260 kHz -0.398 dB, wide 255 kHz -0.170 dB; the first set gave 0.779) | met |
 | sel_narrow_db (own): narrow, 260 over 255 kHz | at least 8 dB | 10.28 | | | | tone_ideal, extracted, same run (the ideal ladder gives 13.8 dB at cycle 100) | met |
 | tone: 260 kHz from reset, 200 cycles, last 20: transistors, the model on the same stimulus, err_db (tone_agree_db, at most 1.5 dB) and phase_err_deg (own, at most 20 deg) | | -0.82 dB, -127.7 deg; model 194.2 mV, -77.4 deg; 0.564 dB, 50.3 deg | -0.67 dB, -144.8 deg; model 195.4 mV, -81.0 deg; 0.474 dB, 63.8 deg | -1.00 dB, -139.1 deg; model 190.2 mV, -83.2 deg; 0.568 dB, 55.9 deg | -0.91 dB, -133.8 deg; model 194.1 mV, -72.3 deg; 0.647 dB, 61.6 deg | tone, extracted, `make tone` of 2026-12-25 12:10 to 14:33, outside CI, at the converged solver set (the first set's run of 2026-12-24 gave +2.18 dB at ff_cold, that set's error); on the schematic at tt: -0.93 dB, -59.1 deg, model -106.5 deg, 0.754 dB, 47.4 deg (`signoff sim design/tone.toml tone --corner tt --schematic`, 12:20 to 13:55), both with the AC coefficients. The model with clocked coefficients (model bench, sims of 2026-12-25 18:26 to 18:42, the same stimulus) gives 189.33 / 185.57 / 180.38 / 190.40 mV and -120.97 / -144.10 / -137.74 / -125.22 deg, 0.34 / 0.02 / 0.10 / 0.48 dB and 6.7 / 0.7 / 1.4 / 8.6 deg from these transistor runs; on the schematic at tt -50.85 deg, 8.3 deg from its transistors. The tone bench has not been run again with it. | tone_agree_db met at all four corners outside CI; phase_err_deg missed in the bench's own runs, which predate the clocked model (pending) |
+| ring_pole_radius / ring_pole_err (own): the transistors' poles from a 13-cycle burst's free ring, against the model's on the same stimulus | under 1 / at most 1e-4 | 0.998555 / 3.15e-4 (1.86e-3 with the AC coefficients) | | | | ringdown, extracted, `signoff sim design/ringdown.toml ringdown --corner tt` (transistor record of 2026-12-25 18:30 to 19:18; the model half run again with the clocked-coefficient model), outside CI; the other corners not run (`make ringdown`) | radius met; err missed at tt (pending ringdown) |
 | settle_ns, worst of six positions, steps about vcm and to the swing's edges | at most 100 ns | 70.7 | 78.4 | 79.1 | 57.7 | settle, extracted, CI run of 70259eb, narrow range (both ranges in the replay of the earlier bench: within 0.4 ns) | met |
 | ota_gain_db, worst position | at least 70 dB | 76.56 | 77.28 | 71.04 | 79.14 | ota_gain, extracted, CI run of 70259eb (both ranges; the narrow range alone gave 76.564 at tt, sim) | met |
 | pm_deg, worst position, phase and range | at least 60 deg | 66.36 | 67.52 | 68.26 | 65.66 | loop, extracted, CI run of 70259eb | met (65 deg budget met) |
@@ -155,7 +156,8 @@ long). Other
 targets: `make design` (the design script alone), `make gmid` (the gm/ID tables, ngspice sweeps at tt), `make
 layout` and `make layout-png` (the drawn integrator and its picture), `make crossings` (each block's shortest
 bench at three crossings outside the four corners, design/crossings.toml; not in CI), `make tone` (the tone runs
-at the four corners, design/tone.toml; not in CI), `make convergence` (the whole-filter solver study,
+at the four corners, design/tone.toml; not in CI), `make ringdown` (the transistors' poles against the model's at
+the four corners, design/ringdown.toml; not in CI), `make convergence` (the whole-filter solver study,
 design/convergence.toml; not in CI), `make overload` (the overload runs at ss_cold and ss_hot, design/overload.toml; not in
 CI), `make psrr` (the stretch
 row psrr_db, design/psrr.toml; not in CI), `make datasheet` (docs/datasheet.md and its plots from a sign-off
@@ -209,7 +211,8 @@ runs at four corners, now 140 to 200 periods each, 25 us past their last event),
 periods), idd (80 periods), the block benches at four corners, the model bench (11 runs a corner, each with its
 own block runs and its clocked run of 29 periods a range; a mismatch sample's run, which only rejection_db reads,
 makes the narrow range alone) and the faults' reruns (idd at tt; settle and the model at four corners). Left out for time,
-each in signoff/pending with what it showed: the tone bench (`make tone`, 3,117 periods a corner), overload
+each in signoff/pending with what it showed: the tone bench (`make tone`, 3,117 periods a corner), the ring-down
+bench (`make ringdown`, 1,000 periods a corner), overload
 (`make overload`, 2 x 5,271 periods a corner) and psrr (`make psrr`).
 
 CI at the converged set: `.ci/run` on a clean clone of 522b4ba (2026-12-25 14:34 to 16:00, 8 cores, nothing
