@@ -79,12 +79,12 @@ became the commit which brought benches/transfer.py. **Block run**: the ota_ac a
 | alias_db (own): gain from n x 4 MHz +-260 kHz | within +-1.5 dB | +0.115 | | | | alias, ideal elements, CI run | met (the interface asks the source for 50 dB there) |
 | integ_gain_db (signoff/integ.toml): OTA gain inside the drawn cell | at least 70 dB | 77.94 | | 74.71 | 79.47 | integ_gain, extracted, `signoff run signoff/integ.toml` of 02:21 on this layout | met; SIGNOFF PASS |
 | psrr_db (stretch), 3 mismatch samples | at least 30 dB | 18.37 worst (18.37 / 23.26 / 23.75) | | | | psrr, extracted, `make psrr` (`signoff sim design/psrr.toml psrr --corner tt --samples 3`, 2026-12-25 12:10 to 13:41), outside CI, at the converged solver set (the first set's run of 2026-12-24 gave 23.48 / 21.03 / 4.78: sample 3's 4.78 was that set's error) | missed (stretch; pending) |
-| center_khz, narrow | 257.4 to 262.6 kHz | 259.56 | 258.99 | 259.14 | 259.45 | model with clocked coefficients, sims of 2026-12-25 18:26 to 18:42 (the AC coefficients of the CI run of 040df4e gave 260.53 / 260.45 / 260.40 / 260.65) | met (design's unit counts: 259.90; design notes, the model's coefficients from the clocked cell) |
-| bw_narrow_khz / bw_wide_khz | at least 5 / 10 kHz | 6.33 / 12.37 | 6.33 / 12.40 | 6.29 / 12.36 | 6.33 / 12.30 | model with clocked coefficients, same sims | met |
-| ripple_narrow_db / ripple_wide_db | at most 1.5 dB | 0.57 / 0.57 | 0.50 / 0.52 | 0.51 / 0.53 | 0.52 / 0.54 | model with clocked coefficients, same sims | met |
-| rejection_db, narrow, 20 kHz off centre outward | at least 50 dB | 59.72 nominal; 59.71 in 2 samples | 59.79 nominal | 59.48 nominal | 59.81 nominal | model with clocked coefficients, same sims (the row's 10 samples a corner run in CI; with the AC coefficients the CI run of 040df4e gave 59.68 to 60.10 over them) | met in the runs named |
+| center_khz, narrow | 257.4 to 262.6 kHz | 259.56 | 258.99 | 259.14 | 259.45 | model with clocked coefficients, sims of 2026-12-25 18:26 to 18:42; the CI run of c05aebc gave the same (the AC coefficients of the CI run of 040df4e gave 260.53 / 260.45 / 260.40 / 260.65) | met (design's unit counts: 259.90; design notes, the model's coefficients from the clocked cell) |
+| bw_narrow_khz / bw_wide_khz | at least 5 / 10 kHz | 6.33 / 12.37 | 6.33 / 12.40 | 6.29 / 12.36 | 6.33 / 12.30 | model with clocked coefficients, same sims and CI run of c05aebc | met |
+| ripple_narrow_db / ripple_wide_db | at most 1.5 dB | 0.57 / 0.57 | 0.50 / 0.52 | 0.51 / 0.53 | 0.52 / 0.54 | model with clocked coefficients, same sims and CI run of c05aebc | met |
+| rejection_db, narrow, 20 kHz off centre outward | at least 50 dB | 59.61 to 59.78 | 59.69 to 59.82 | 59.41 to 59.55 | 59.71 to 59.82 | model with clocked coefficients, CI run of c05aebc, 10 mismatch samples a corner (nominal 59.72 / 59.79 / 59.48 / 59.81; with the AC coefficients the CI run of 040df4e gave 59.68 to 60.10) | met |
 | notch_khz, upper zero | 277.406 to 280.194 kHz | 278.35 | 277.76 | 277.91 | 278.22 | model with clocked coefficients, same sims (AC coefficients, CI run of 040df4e: 279.35 / 279.27 / 279.22 / 279.47) | met, 0.35 kHz over the floor at ss_cold and 0.94 kHz at tt |
-| max_pole_radius (own) | under 1 | 0.99858 | 0.99859 | 0.99851 | 0.99859 | model with clocked coefficients, same sims | met |
+| max_pole_radius (own) | under 1 | 0.99858 | 0.99859 | 0.99851 | 0.99859 | model with clocked coefficients, same sims and CI run of c05aebc | met |
 | dr_db (stretch), 1% THD input to the narrow passband's noise | at least 66 dB | 55.36 | 56.24 | 53.29 | 56.07 | model with clocked coefficients, same sims; noise 1.57 mV rms at tt (OTAs 1.23, kT/C 0.98); at tt taken at the gain curve's end, under 1% THD there and past the input range: no bound of the 1% point | missed (stretch; pending dr-stretch) |
 
 Planted faults: model_unit_slip (one unit too many on zx13's ground leg in the array's netlist) against
