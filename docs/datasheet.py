@@ -72,6 +72,7 @@ class Config:
     benches: dict             # name -> [[bench]] table
     drawn: set                # cells with a layout simulated extracted (layout and parasitics given)
     library: list             # [library] cells, which a plain deck instances
+    own: set = frozenset()    # benches this file defines itself, not through an include
 
 
 def load_config(rel, root=ROOT):
@@ -79,10 +80,14 @@ def load_config(rel, root=ROOT):
     data = tomllib.loads((root / rel).read_text())
     name = data.get("name", Path(rel).stem)
     corners, specs, benches, drawn, library = [], [], {}, set(), []
-    if "include" in data:
-        inc = load_config(data["include"], root)
-        corners, specs, benches = list(inc.corners), list(inc.specs), dict(inc.benches)
-        drawn, library = set(inc.drawn), list(inc.library)
+    includes = data.get("include", [])
+    for rel_inc in [includes] if isinstance(includes, str) else includes:
+        inc = load_config(rel_inc, root)
+        corners += [c for c in inc.corners if c not in corners]
+        specs += [s for s in inc.specs if s not in specs]
+        benches.update(inc.benches)
+        drawn |= inc.drawn
+        library += [c for c in inc.library if c not in library]
     corners += [c["name"] for c in data.get("corner", [])]
     specs += data.get("spec", [])
     for b in data.get("bench", []):
@@ -92,7 +97,8 @@ def load_config(rel, root=ROOT):
     library += lib.get("cells", [])
     if lib.get("layout") and lib.get("parasitics"):
         drawn |= set(lib.get("cells", []))
-    return Config(rel, name, corners, specs, benches, drawn, library)
+    own = {b["name"] for b in data.get("bench", [])}
+    return Config(rel, name, corners, specs, benches, drawn, library, own)
 
 
 def bench_of(spec):
@@ -263,18 +269,25 @@ def find_runs(build, configs, outside, root=ROOT):
         runs[(MAIN, cfg.name)] = main
         runs.update({b: main for b in cfg.benches})
     first = configs[0]
+    # a bench outside CI may be held by several configurations (one includes another's, at other corners): its
+    # run is that of the configuration that defines it itself (or of the sign-off file's name), the newest of the two
+    holders = {}
     for oc in outside:
         for b in oc.benches:
-            if b in runs:
-                continue
-            names = [f"{first.name}.sim.{b}", f"{oc.name}.sim.{b}"]
-            there = [n for n in names if (build / "signoff" / n / "spec" / "values.csv").is_file()]
-            name = max(there, key=lambda n: os.path.getmtime(build / "signoff" / n / "spec" / "values.csv")) \
-                if there else names[0]
-            recipe = make_recipe(b, root)
-            cmd = f"`make {b}`: `{recipe}`" if recipe else f"`signoff sim {oc.path} {b}`"
-            runs[b] = Run(f"{b} run outside CI", cmd, oc.path, build / "signoff" / name, f"build/signoff/{name}",
-                          benches=[b], cfg=oc)
+            holders.setdefault(b, []).append(oc)
+    for b, ocs in holders.items():
+        if b in runs:
+            continue
+        own = [oc for oc in ocs if b in oc.own]
+        oc = own[0] if own else ocs[0]
+        names = [f"{first.name}.sim.{b}", f"{oc.name}.sim.{b}"]
+        there = [n for n in names if (build / "signoff" / n / "spec" / "values.csv").is_file()]
+        name = max(there, key=lambda n: os.path.getmtime(build / "signoff" / n / "spec" / "values.csv")) \
+            if there else names[0]
+        recipe = make_recipe(b, root)
+        cmd = f"`make {b}`: `{recipe}`" if recipe else f"`signoff sim {oc.path} {b}`"
+        runs[b] = Run(f"{b} run outside CI", cmd, oc.path, build / "signoff" / name, f"build/signoff/{name}",
+                      benches=[b], cfg=oc)
     for r in {id(r): r for r in runs.values()}.values():
         open_run(r)
     return runs

@@ -182,6 +182,18 @@ def test_sheet_with_nothing_run(tmp_path):
     assert not list(plots.glob("*.png"))
 
 
+def test_outside_run_not_taken_from_a_configuration_that_includes_it(tmp_path):
+    # design/fastcold.toml includes design/tone.toml at other corners: its newer tone folder is not the tone's run
+    build = tmp_path / "build"
+    signoff_run(build)
+    put("tone_values.csv", build / "signoff" / "tone.sim.tone" / "spec" / "values.csv", time.time() - 3600)
+    put("values.csv", build / "signoff" / "fastcold.sim.tone" / "spec" / "values.csv", time.time())
+    text, _ = render(build, tmp_path)
+    assert row_cells(text, "tone_agree_db")[2] == "0.5"
+    assert "build/signoff/tone.sim.tone/spec/values.csv" in text
+    assert "fastcold.sim.tone" not in text
+
+
 def test_outside_run_newest_folder_and_tone_plot(tmp_path):
     build = tmp_path / "build"
     signoff_run(build)

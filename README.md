@@ -201,8 +201,8 @@ ngspice's own analysis time, which rises with the machine's load). Some 170 of t
 after each clock edge, where the clock generator's edges at the switch gates are followed. The first set
 (trtol 25) took 0.59 s a period at tt on an idle core and 360 iterations a period, but crossed those edges in
 single 0.5 to 0.8 ns steps and was 0.78 dB and 20 deg off at ff 27 C and 1.05 dB off at ff_cold; trtol 4 and
-reltol 3e-4 were still 2 to 7 deg off at the fast corners. The budget's three recorded attempts are
-docs/attempts/sim-cost-1.md to -3.md; it stays open in signoff/pending (sim-cost).
+reltol 3e-4 were still 2 to 7 deg off at the fast corners. The budget's recorded attempts are
+docs/attempts/sim-cost-1.md to -4.md; it stays open in signoff/pending (sim-cost). The fourth (docs/attempts/sim-cost-4.md, 2026-12-25 22:28 to 2026-12-26 00:25, runs outside the project at ff 1.98 V 27 C, extracted integ) squared up the clock generator's delay nodes: trtol 7 was still 6.6 / 10.0 deg off and the set in use 20% dearer, so it was not kept; the runs point at the skew between each pair of complementary clock lines, which the solver misplaces under trtol 7 and on which the converged response itself depends (about 10 deg at ff 27 C for tens of ps: design notes, the clock generator with squared-up delays).
 
 CI: the sign-off runs up to eight jobs side by side (a command bench runs its own decks side by side too) in the
 order of the specification's rows, so tone_ideal, the longest job (two whole-filter runs of 1,579 periods), starts

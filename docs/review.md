@@ -18,7 +18,7 @@ schematic or extracted (the drawn integrator in all six positions) for each figu
 | R7 clock margin unmeasured | bench clkgen, own rows gap_ns, gap_max_ns, order_ns, width_ns at every corner | met at all four corners: gap 2.60 ns (ff_cold) to 3.92 ns (ss_hot), order 1.61 ns least, width 113.3 ns least (clkgen, schematic) |
 | R8 switch resistance budget | bench tgate_ron, own row ron_max_ohm; bench settle (real switches) | ron_max_ohm 1247 Ohm at ss_cold, 2 Ron Cs 2.0 ns (tgate_ron, schematic); settle_ns 59.5 ns worst (ss_hot, I6) with the real switches (settle, schematic, sign-off run) |
 | R9 bias fault and the five unchecked bias copies | benches settle, ota_gain, loop: worst of six positions, each with its bias copy; fault bias_master_ratio caught by idd_ma; fault bias_copy (one position's copy) caught by settle_ns | met on the extracted integ: settle, ota_gain and loop print the worst of six positions with their bias copies at every corner (README); fault bias_master_ratio caught by idd_ma in CI; fault bias_copy against settle_ns: with it I6 settles in 115.92 / 117.65 / 115.58 / 108.87 ns at tt / ss_cold / ss_hot / ff_cold against 100 ns (settle, extracted, `signoff sim` on a patched copy, 2026-12-24 15:40 to 16:10), once the settle bench's steadiness margin was mended (design notes, a planted fault lost to the settle bench's steadiness check); in CI: see the README's planted faults |
-| R10 CI time | speed probes and the convergence study's runs (seconds, points and Newton iterations a period, whole filter); CI wall time and CPU-minutes, .ci/run prints both; all in the README | budget not met after three recorded attempts (docs/attempts/sim-cost-1.md to -3.md): at the converged solver set 2.29 s a period at tt and 2.38 s at ff_cold with the machine shared (study runs of 2026-12-25, extracted), 3.3 times the first set's Newton iterations; CI 84 minutes and 501 CPU-minutes on 8 cores (CI run of 522b4ba, nothing beside it; the run of 70259eb took 121 minutes with two tone runs beside it and the shorter benches at normal priority); the first set's CI took 89 minutes (CI run of 040df4e) |
+| R10 CI time | speed probes and the convergence study's runs (seconds, points and Newton iterations a period, whole filter); CI wall time and CPU-minutes, .ci/run prints both; all in the README | budget not met after four recorded attempts (docs/attempts/sim-cost-1.md to -4.md; the fourth, a clock generator with squared-up delays, found no cheaper converged set): at the converged solver set 2.29 s a period at tt and 2.38 s at ff_cold with the machine shared (study runs of 2026-12-25, extracted), 3.3 times the first set's Newton iterations; CI 84 minutes and 501 CPU-minutes on 8 cores (CI run of 522b4ba, nothing beside it; the run of 70259eb took 121 minutes with two tone runs beside it and the shorter benches at normal priority); the first set's CI took 89 minutes (CI run of 040df4e) |
 | R11 OTA noise above kT/C | dr_db (model bench, stretch): the narrow passband's noise from kT/C of every switched path and each OTA's .noise (block runs), with the breakdown printed | missed (stretch): 55.48 / 56.42 / 53.40 / 55.72 dB at tt / ss_cold / ss_hot / ff_cold against 66 dB; at tt the OTAs give 1.27 mV and kT/C 1.00 mV of 1.61 mV rms, so the OTA noise is above kT/C as the finding feared (model, sim; pending dr-stretch) |
 | R12 vcm = vdd/2 +-30 mV, settled within 10 us | bias cell (vcm divider, 2 x 5 kOhm after a start-up failure: design notes); startup bench (output common modes against vdd/2, own row cm_err_mv) | met: final output common modes within 22 mV of vdd/2 at every corner (startup, schematic, sign-off run) |
 | R13 loop bench missed the hold phase | bench loop: both phases, both loops, operating point from a settled clocked transient, worst of six positions | met: pm_deg 65.7 deg worst (ff_cold, I4 hold), cm_pm_deg 91.5 deg worst, both ranges (loop, extracted, CI run of 04:15); the 65 deg budget is met at every corner |
