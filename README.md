@@ -34,10 +34,8 @@ z-domain model, `model/ladder.py`, with its parameters from block runs on the ex
 and seed: benches/blocks.py; every path's coefficient and each integrator's loss a period from a clocked run of
 the filter with the ladder cut open, benches/transfer.py). Corners: tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C), ss_hot
 (1.62 V, 125 C), ff_cold (1.98 V, -40 C). Whole-filter figures of the CI runs of 70259eb and 522b4ba, of the tone and psrr runs of
-2026-12-25 are at the converged solver set (within 0.01 dB and 0.7 deg of reltol 1e-4
-with trtol 7 on the tone at five corners: see Simulation cost); the overload figures were made under the first
-set, which was 0.1 to 0.18 dB and up to 2.3 deg off over 500 periods at tt and the slow corners and 0.78 dB and
-20 deg off at ff 27 C, and say so.
+2026-12-25 and of the overload run of 2026-12-25 22:10 to 2026-12-26 01:53 are at the converged solver set (within
+0.01 dB and 0.7 deg of reltol 1e-4 with trtol 7 on the tone at five corners: see Simulation cost).
 
 Runs named in the table: **CI run of 522b4ba**: `.ci/run` on a clean clone of commit 522b4ba (2026-12-25 14:34 to 16:00, 8 cores, nothing else on the machine): `signoff run signoff/bpf260.toml` ended SIGNOFF OPEN (spec 27 of 31, every failure on the pending list; faults 3 of 3 caught) and signoff/integ.toml SIGNOFF PASS; every figure it shares with the CI run of 70259eb came out the same (idd_ma 1.6331 mA from the 80-period bench). **CI run of 70259eb**: `.ci/run` on a clean clone of commit 70259eb (2026-12-25 08:33
 to 10:35, 8 cores, with two tone runs beside it: see Simulation cost), the first at the converged solver set:
@@ -69,7 +67,7 @@ became the commit which brought benches/transfer.py. **Block run**: the ota_ac a
 | startup_late_us (own), clock held low until 5 us after the release | at most 20 us | 3.32 | 4.85 | 4.35 | 2.06 | startup, extracted, CI run of 70259eb | met |
 | cm_err_mv (own), final output CM against vdd/2, three runs | at most 50 mV | 9.95 | 4.36 | 5.53 | 17.28 | startup, extracted, CI run of 70259eb (runs now end 25 us after their last event; they ended 40 to 50 us after it before) | met |
 | offset_mv (own), 5 mismatch samples, untrimmed | at most 20 mV | 3.94 worst (0.10 to 3.94) | | | | offset (440 periods), extracted, CI run of 70259eb | met |
-| recover_us (own), after a 2x burst at cycles 250 to 270 | at most 150 us | | 0 | 0 | | overload, extracted, `signoff sim design/overload.toml overload --corner ss_cold,ss_hot` (15:45 to 18:47), outside CI (`make overload`), under the first solver set, not yet rerun at the converged set; reference steady within 0.041 / 0.019 dB, largest move after the burst 0.465 / 0.222 dB, largest inner peak 0.975 / 0.958 V differential (o5) | met outside CI (pending: not in CI's run) |
+| recover_us (own), after a 2x burst at cycles 250 to 270 | at most 150 us | | 0 | 0 | | overload, extracted, `signoff sim design/overload.toml overload --corner ss_cold,ss_hot` of 2026-12-25 22:10 to 2026-12-26 01:53 at the converged solver set, outside CI (`make overload`); reference steady within 0.009 / 0.020 dB, largest move after the burst 0.113 / 0.208 dB, largest inner peak 1.014 / 0.963 V differential (o5); 2.41 and 1.96 to 2.30 s of ngspice a period beside other runs. Under the first solver set (15:45 to 18:47 of 2026-12-24) it was also 0 / 0 us | met outside CI (pending: not in CI's run) |
 | swing_drop_db (own), gain at vcm +-0.45 V against vcm | at most 6 dB | 3.43 | 5.72 | 9.60 | 2.85 | ota_ac, schematic, block run | missed at ss_hot after three recorded attempts (pending) |
 | gap_ns / gap_max_ns (own), non-overlap | 2 to 5 ns | 3.26 | 3.18 | 4.04 | 2.72 | clkgen, schematic, CI run | met |
 | order_ns (own), early before late | at least 1 ns | 2.03 | 1.96 | 2.53 | 1.69 | clkgen, schematic, CI run | met |
@@ -182,8 +180,10 @@ run's values files: `make datasheet BUILD=<a clone's build folder>`). Magic is n
   `benches/run.py` merges the extracted netlist's parallel fingers (exact at nominal; tests/test_merge.py).
 - `signoff/`: `bpf260.limits.toml` (the specification's rows, locked), `bpf260.toml` (cells, the drawn integ,
   benches, the project's own rows, the planted faults), `integ.toml` (the drawn integrator's own sign-off) and
-  `pending` (what is not met or not built yet). `design/crossings.toml`, `design/tone.toml`, `design/overload.toml` and `design/psrr.toml` add
-  corners or a bench to it outside CI.
+  `pending` (what is not met or not built yet). `design/crossings.toml`, `design/tone.toml`, `design/overload.toml`, `design/psrr.toml`,
+  `design/convergence.toml` and `design/ringdown.toml` add corners or a bench to it outside CI; `design/fastcold.toml`
+  adds three fast and cold crossings (ff 1.98 V 27 C with low res and cap, ff 1.98 V -40 C with typical res and cap,
+  tt 1.8 V -40 C) to the ring-down and tone configurations (not run yet).
 - `tests/`: pytest tests; `tests/faults/`: planted faults (patches applied to a copy).
 - `docs/`: `datasheet.md` (generated by `make datasheet` from `datasheet.in.md` and the runs' values files),
   `review.md` (the review table), `design-notes.md` (each design failure: symptom, cause, fix).
