@@ -46,9 +46,34 @@ def ngspice(deck, nice=0):
         done = subprocess.run(command, cwd=deck.parent, stdout=out, stderr=subprocess.STDOUT, env=env)
     text = log.read_text(errors="replace")
     bad = [m.group(0) for m in ERRORS.finditer(text)]
+    if (done.returncode != 0 or bad) and OP_FAILED in text and OP_RETRY not in deck.read_text():
+        # ngspice's default stepping (dynamic gmin, true gmin, source stepping, transient op) can miss the
+        # starting point of a whole-filter deck in reset (the ladder cut open at ff_cold, mismatch sample 10, under
+        # the sign-off's start-up file); the same deck with spice3 gmin stepping then source stepping finds it.
+        # Only the operating point's search changes: the transient's solver set is the deck's own.
+        retry = deck.with_name(deck.stem + "_op.sp")
+        retry.write_text(op_retry_deck(deck.read_text()))
+        print(f"# {deck.name}: no operating point with ngspice's default stepping; run again as {retry.name} "
+              f"with .options {OP_RETRY}")
+        return ngspice(retry, nice)
     if done.returncode != 0 or bad:
         raise RunError(f"ngspice failed on {deck} (exit {done.returncode}): {bad[:2]}; see {log}")
     return text
+
+
+OP_FAILED = "The operating point could not be simulated successfully"
+OP_RETRY = "gminsteps=200"
+
+
+def op_retry_deck(text):
+    """The deck with the operating point searched by spice3 gmin stepping (200 steps) and then source stepping:
+    an .options line before its analysis line; nothing else changes."""
+    lines = text.split("\n")
+    analyses = {".tran", ".op", ".ac", ".dc", ".noise"}
+    at = next((i for i, ln in enumerate(lines) if ln.split()[:1] and ln.split()[0].lower() in analyses), None)
+    if at is None:
+        raise RunError("the deck has no analysis line to search an operating point for")
+    return "\n".join(lines[:at] + [f".options {OP_RETRY}"] + lines[at:])
 
 
 def ngspice_all(decks, nice=0):

@@ -37,7 +37,7 @@ the filter with the ladder cut open, benches/transfer.py). Corners: tt (1.8 V, 2
 2026-12-25 and of the overload run of 2026-12-25 22:10 to 2026-12-26 01:53 are at the converged solver set (within
 0.01 dB and 0.7 deg of reltol 1e-4 with trtol 7 on the tone at five corners: see Simulation cost).
 
-Runs named in the table: **CI run of 522b4ba**: `.ci/run` on a clean clone of commit 522b4ba (2026-12-25 14:34 to 16:00, 8 cores, nothing else on the machine): `signoff run signoff/bpf260.toml` ended SIGNOFF OPEN (spec 27 of 31, every failure on the pending list; faults 3 of 3 caught) and signoff/integ.toml SIGNOFF PASS; every figure it shares with the CI run of 70259eb came out the same (idd_ma 1.6331 mA from the 80-period bench). **CI run of 70259eb**: `.ci/run` on a clean clone of commit 70259eb (2026-12-25 08:33
+Runs named in the table: **CI run of 67c325b**: `.ci/run` on a clean clone of commit 67c325b (2026-12-26 00:22 to 02:16, 8 cores, with the overload runs beside it for its first 91 minutes, so its wall time is no measure of CI's): `signoff run signoff/bpf260.toml` ended SIGNOFF FAIL on one item, rejection_db's sample 10 at ff_cold, whose clocked run found no operating point (design notes, a mismatch sample's clocked run; fixed in the next commit and that corner's model bench run again); every other row came out as the pending list has it (spec 26 of 31 with that one, faults 3 of 3 caught), and its model, block and tone_ideal figures are those of the table (function_tt_db 0.7522 dB). **CI run of 522b4ba**: `.ci/run` on a clean clone of commit 522b4ba (2026-12-25 14:34 to 16:00, 8 cores, nothing else on the machine): `signoff run signoff/bpf260.toml` ended SIGNOFF OPEN (spec 27 of 31, every failure on the pending list; faults 3 of 3 caught) and signoff/integ.toml SIGNOFF PASS; every figure it shares with the CI run of 70259eb came out the same (idd_ma 1.6331 mA from the 80-period bench). **CI run of 70259eb**: `.ci/run` on a clean clone of commit 70259eb (2026-12-25 08:33
 to 10:35, 8 cores, with two tone runs beside it: see Simulation cost), the first at the converged solver set:
 `signoff run signoff/bpf260.toml` ended SIGNOFF OPEN (spec 27 of 31, every failure on the pending list; faults 3
 of 3 caught) and signoff/integ.toml SIGNOFF PASS; its block and model figures came out the same as the CI run of
@@ -77,12 +77,12 @@ became the commit which brought benches/transfer.py. **Block run**: the ota_ac a
 | alias_db (own): gain from n x 4 MHz +-260 kHz | within +-1.5 dB | +0.115 | | | | alias, ideal elements, CI run | met (the interface asks the source for 50 dB there) |
 | integ_gain_db (signoff/integ.toml): OTA gain inside the drawn cell | at least 70 dB | 77.94 | | 74.71 | 79.47 | integ_gain, extracted, `signoff run signoff/integ.toml` of 02:21 on this layout | met; SIGNOFF PASS |
 | psrr_db (stretch), 3 mismatch samples | at least 30 dB | 18.37 worst (18.37 / 23.26 / 23.75) | | | | psrr, extracted, `make psrr` (`signoff sim design/psrr.toml psrr --corner tt --samples 3`, 2026-12-25 12:10 to 13:41), outside CI, at the converged solver set (the first set's run of 2026-12-24 gave 23.48 / 21.03 / 4.78: sample 3's 4.78 was that set's error) | missed (stretch; pending) |
-| center_khz, narrow | 257.4 to 262.6 kHz | 259.56 | 258.99 | 259.14 | 259.45 | model with clocked coefficients, sims of 2026-12-25 18:26 to 18:42; the CI run of c05aebc gave the same (the AC coefficients of the CI run of 040df4e gave 260.53 / 260.45 / 260.40 / 260.65) | met (design's unit counts: 259.90; design notes, the model's coefficients from the clocked cell) |
-| bw_narrow_khz / bw_wide_khz | at least 5 / 10 kHz | 6.33 / 12.37 | 6.33 / 12.40 | 6.29 / 12.36 | 6.33 / 12.30 | model with clocked coefficients, same sims and CI run of c05aebc | met |
-| ripple_narrow_db / ripple_wide_db | at most 1.5 dB | 0.57 / 0.57 | 0.50 / 0.52 | 0.51 / 0.53 | 0.52 / 0.54 | model with clocked coefficients, same sims and CI run of c05aebc | met |
-| rejection_db, narrow, 20 kHz off centre outward | at least 50 dB | 59.61 to 59.78 | 59.69 to 59.82 | 59.41 to 59.55 | 59.71 to 59.82 | model with clocked coefficients, CI run of c05aebc, 10 mismatch samples a corner (nominal 59.72 / 59.79 / 59.48 / 59.81; with the AC coefficients the CI run of 040df4e gave 59.68 to 60.10) | met |
+| center_khz, narrow | 257.4 to 262.6 kHz | 259.56 | 258.99 | 259.14 | 259.45 | model with clocked coefficients, sims of 2026-12-25 18:26 to 18:42; the CI run of 67c325b gave the same (the AC coefficients of the CI run of 040df4e gave 260.53 / 260.45 / 260.40 / 260.65) | met (design's unit counts: 259.90; design notes, the model's coefficients from the clocked cell) |
+| bw_narrow_khz / bw_wide_khz | at least 5 / 10 kHz | 6.33 / 12.37 | 6.33 / 12.40 | 6.29 / 12.36 | 6.33 / 12.30 | model with clocked coefficients, same sims and CI run of 67c325b | met |
+| ripple_narrow_db / ripple_wide_db | at most 1.5 dB | 0.57 / 0.57 | 0.50 / 0.52 | 0.51 / 0.53 | 0.52 / 0.54 | model with clocked coefficients, same sims and CI run of 67c325b | met |
+| rejection_db, narrow, 20 kHz off centre outward | at least 50 dB | 59.61 to 59.78 | 59.69 to 59.82 | 59.41 to 59.55 | 59.71 to 59.82 | model with clocked coefficients, CI run of 67c325b, 10 mismatch samples a corner (ff_cold's sample 10, which found no operating point in that run, from `signoff sim signoff/bpf260.toml model --corner ff_cold` after the fix, 2026-12-26 02:27: 59.820 dB; design notes, a mismatch sample's clocked run) (nominal 59.72 / 59.79 / 59.48 / 59.81; with the AC coefficients the CI run of 040df4e gave 59.68 to 60.10) | met |
 | notch_khz, upper zero | 277.406 to 280.194 kHz | 278.35 | 277.76 | 277.91 | 278.22 | model with clocked coefficients, same sims (AC coefficients, CI run of 040df4e: 279.35 / 279.27 / 279.22 / 279.47) | met, 0.35 kHz over the floor at ss_cold and 0.94 kHz at tt |
-| max_pole_radius (own) | under 1 | 0.99858 | 0.99859 | 0.99851 | 0.99859 | model with clocked coefficients, same sims and CI run of c05aebc | met |
+| max_pole_radius (own) | under 1 | 0.99858 | 0.99859 | 0.99851 | 0.99859 | model with clocked coefficients, same sims and CI run of 67c325b | met |
 | dr_db (stretch), 1% THD input to the narrow passband's noise | at least 66 dB | 55.36 | 56.24 | 53.29 | 56.07 | model with clocked coefficients, same sims; noise 1.57 mV rms at tt (OTAs 1.23, kT/C 0.98); at tt taken at the gain curve's end, under 1% THD there and past the input range: no bound of the 1% point | missed (stretch; pending dr-stretch) |
 
 Planted faults: model_unit_slip (one unit too many on zx13's ground leg in the array's netlist) against
