@@ -46,13 +46,14 @@ def ngspice(deck, nice=0):
         done = subprocess.run(command, cwd=deck.parent, stdout=out, stderr=subprocess.STDOUT, env=env)
     text = log.read_text(errors="replace")
     bad = [m.group(0) for m in ERRORS.finditer(text)]
-    if (done.returncode != 0 or bad) and OP_FAILED in text and OP_RETRY not in deck.read_text():
+    source = deck.read_text()
+    if (done.returncode != 0 or bad) and OP_FAILED in text and OP_RETRY not in source:
         # ngspice's default stepping (dynamic gmin, true gmin, source stepping, transient op) can miss the
         # starting point of a whole-filter deck in reset (the ladder cut open at ff_cold, mismatch sample 10, under
         # the sign-off's start-up file); the same deck with spice3 gmin stepping then source stepping finds it.
         # Only the operating point's search changes: the transient's solver set is the deck's own.
         retry = deck.with_name(deck.stem + "_op.sp")
-        retry.write_text(op_retry_deck(deck.read_text()))
+        retry.write_text(op_retry_deck(source))
         print(f"# {deck.name}: no operating point with ngspice's default stepping; run again as {retry.name} "
               f"with .options {OP_RETRY}")
         return ngspice(retry, nice)

@@ -9,7 +9,8 @@ Budget: the whole filter at 0.25 s of ngspice a clock period on one core (design
 - Also tried on the same bench: an inverter pair in place of the trigger; the trigger without its inverter (NOR
   logic, the complements' order reversed); the inverter pair with the complements matched by an always-on
   transmission gate in the first line of each pair.
-- Result (convergence bench's decks, ff 1.98 V 27 C, 500 periods, extracted integ, each set against that cell's
+- Result (convergence bench's decks, ff 1.98 V 27 C, 500 periods, extracted integ, runs outside the project of
+  2026-12-25 22:28 to 2026-12-26 00:25, each set against that cell's
   own reltol 1e-4 trtol 7 reference; cycles 10-20 / 20-29): trtol 7 off by 6.6 / 10.0 deg with the trigger and
   5.9 / 9.9 deg with the inverter pair (the cell in use: 5.4 / 8.7 deg, node 0 at mid-supply), at 947 and 849
   iterations a period; 2.5 / 4.0 deg with the complements reversed, 1.5 / 2.4 deg with them matched (687 a
