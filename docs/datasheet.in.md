@@ -35,7 +35,7 @@ extracted; bpf260 design notes, "Whole-filter convergence").
 | ripple, narrow / wide | {{figure ripple_narrow_db}}; {{figure ripple_wide_db}} | model |
 | rejection from 20 kHz off centre, narrow, with mismatch | {{figure rejection_db}} | model |
 | upper notch | {{figure notch_khz}} | model |
-| passband gain | 0 dB in both ranges with ideal elements; on transistors the narrow range's 260 kHz tone comes out 0.67 to 1.00 dB under its input at the four corners: -0.82 / -0.67 / -1.00 / -0.91 dB at tt / ss_cold / ss_hot / ff_cold (tone, extracted; tone run outside CI, `make tone`, values of 2026-12-25 14:31), and lower where the OTA's gain is lower | design plan (bpf260: architecture and budgets, section 2); tone |
+| passband gain | 0 dB in both ranges with ideal elements; on transistors the narrow range's 260 kHz tone (0.2 V differential peak through 1 kOhm a side, 1 pF a side of load) comes out 0.67 to 1.00 dB under its input at the four corners: -0.82 / -0.67 / -1.00 / -0.91 dB at tt / ss_cold / ss_hot / ff_cold (tone, extracted; tone run outside CI, `make tone`, values of 2026-12-25 14:31), and lower where the OTA's gain is lower | design plan (bpf260: architecture and budgets, section 2); tone |
 | clock | 4.000 MHz, duty 50% +-2%, required from power-up and during reset | interface |
 | supply | 1.62 to 1.98 V; supply current at 1.8 V and 27 C: {{figure idd_ma tt}} | |
 | temperature | -40 to 125 C | |

@@ -37,7 +37,7 @@ extracted; bpf260 design notes, "Whole-filter convergence").
 | ripple, narrow / wide | 0.5091 / 0.5118 / 0.4949 / 0.5131 dB at tt / ss_cold / ss_hot / ff_cold (model, model; bpf260 sign-off run of 2026-12-25 15:51); 0.5485 / 0.5474 / 0.5367 / 0.5545 dB at tt / ss_cold / ss_hot / ff_cold (model, model; bpf260 sign-off run of 2026-12-25 15:51) | model |
 | rejection from 20 kHz off centre, narrow, with mismatch | 59.934 to 60.026 dB over 10 mismatch samples at tt; 59.943 to 60.036 dB over 10 mismatch samples at ss_cold; 59.676 to 59.798 dB over 10 mismatch samples at ss_hot; 60.015 to 60.1 dB over 10 mismatch samples at ff_cold (model, model; bpf260 sign-off run of 2026-12-25 15:51) | model |
 | upper notch | 279.3547 / 279.2746 / 279.219 / 279.4729 kHz at tt / ss_cold / ss_hot / ff_cold (model, model; bpf260 sign-off run of 2026-12-25 15:51) | model |
-| passband gain | 0 dB in both ranges with ideal elements; on transistors the narrow range's 260 kHz tone comes out 0.67 to 1.00 dB under its input at the four corners: -0.82 / -0.67 / -1.00 / -0.91 dB at tt / ss_cold / ss_hot / ff_cold (tone, extracted; tone run outside CI, `make tone`, values of 2026-12-25 14:31), and lower where the OTA's gain is lower | design plan (bpf260: architecture and budgets, section 2); tone |
+| passband gain | 0 dB in both ranges with ideal elements; on transistors the narrow range's 260 kHz tone (0.2 V differential peak through 1 kOhm a side, 1 pF a side of load) comes out 0.67 to 1.00 dB under its input at the four corners: -0.82 / -0.67 / -1.00 / -0.91 dB at tt / ss_cold / ss_hot / ff_cold (tone, extracted; tone run outside CI, `make tone`, values of 2026-12-25 14:31), and lower where the OTA's gain is lower | design plan (bpf260: architecture and budgets, section 2); tone |
 | clock | 4.000 MHz, duty 50% +-2%, required from power-up and during reset | interface |
 | supply | 1.62 to 1.98 V; supply current at 1.8 V and 27 C: 1.6331 mA at tt (idd, extracted; bpf260 sign-off run of 2026-12-25 15:51) | |
 | temperature | -40 to 125 C | |
